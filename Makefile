@@ -17,8 +17,10 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 include tb/chopgen.mk
+include layout/layout.mk
+include tb/crossed.mk
 
-build: $(PYTHON) chopgen
+build: $(PYTHON) chopgen layout
 
 # unit tests of the measurement code, then the comparator latch deck, which no row judges
 test: pytest comparator

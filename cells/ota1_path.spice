@@ -23,10 +23,4 @@ Xco2 dp ch foldp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u p
 Xco3 dn chb foldp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Xco1
 Xco4 dn ch foldn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as Xco1
 
-* estimated wire loads
-Cwgp gp vss 3f
-Cwgn gn vss 3f
-Cwdp dp vss 3f
-Cwdn dn vss 3f
-Cwsrc src vss 3f
 .ends ota1_path

@@ -8,7 +8,7 @@ Xclock clk clkc clkd clkh clkg vdd vss clkbuf
 Xbias vdd vss ib1 ib2 vcm bias
 
 * loop filter
-Xint1 inp inn d1p d1n v2p v2n v1p v1n cha chab chb chbb chc chcb ib1 vcm vdd vss int1
+Xint1 inp inn d1p d1n v2p v2n v1p v1n v1p v1n vx1p vx1n cha chab chb chbb chc chcb ib1 vcm vdd vss int1
 Xint2 v1p v1n d2p d2n v2p v2n ib2 vcm vdd vss int2
 
 * quantizer and feedback

@@ -47,6 +47,38 @@ Integral CMFB path cut off at -40 C and 1.08 V
 Differential phase margin short by 10 degrees
    Raising the Miller nulling resistor from 400 to 600 Ohm added about 10 degrees.
 
+OTA1 common mode not settled when counting began
+   The integral CMFB node started at 0 V and was charged only by the quarter-reference current,
+   so the integral sinks stayed off after the supply ramp and v1's common mode sat at 75 to
+   90 mV for 180 to 470 periods (tt about 234, ss at -40 C about 468). The 80-period warm-up of
+   the first landing therefore counted an unsettled loop, which is what showed at ss, 1.08 V,
+   85 C as a virtual ground following the DAC (+8.5 mV with d1p high, -46.9 mV with it low) and a
+   gain error near 4 %. The integral capacitor now hangs from the proportional node cmx, so that
+   cmi rises with the CMFB diode, and the dc post fails a run whose v1 common mode moves by more
+   than 10 mV across the counted window.
+
+Cascodes in triode at the fast corner with the real bias
+   The fold voltage was set by the bias current through Rcas, which the constant-gm bias moves
+   by a factor near 1.7 over the corners. A narrow diode at the cascode length now sets the
+   cascode gate one overdrive above the cascodes' own, so that the fold node tracks the sinks'
+   saturation voltage (175, 208 and 243 mV at slow, typical and fast). The sinks were doubled
+   in width, because their saturation voltage reached 270 mV at 1.69 times the bias.
+
+Thin sourcing margin at ss, -40 C
+   The NMOS second stage with a fixed PMOS load left a 3.7 mV step error under a full DAC step.
+   The PMOS loads are now driven from o1 through 1.2 pF (with 200 kOhm back to the bias), which
+   makes the stage class AB and brings the error to 1.4 mV.
+
+Common-mode phase margin near 45 degrees after the repair
+   Saturated sinks and a stronger integral path raised the common-mode loop gain. Moving the
+   integral capacitor to cmx and degenerating the CMFB pair with 5 kOhm brought it back above
+   52 degrees at every corner.
+
+A failed measure voided every figure of a loop1 run
+   The sign-off command drops a whole run when a measure that other lines use fails. The
+   sourcing limit in loop1 is now found with vector operations rather than a .meas that may
+   fail.
+
 Second integrator (OTA2 and int2) and comparator
 -------------------------------------------------
 
@@ -125,3 +157,19 @@ Supply figure missing from the dc record
 
 Timestep too small at a comparator clock edge
    The comparator deck takes a 5 ps maximum step. ``method=gear`` alone did not help there.
+
+Twice the time points at every clock edge
+   The d_cosim generator makes ngspice cut trtol from 7 to 1 for the whole circuit, which
+   doubles the time points at each clock edge. ``set xtrtol=3`` takes back most of that. With 7
+   the slow corner stopped with "timestep too small" while OTA1's output common mode came up.
+   Both settings gave the same bit density at tt, slow and fast within one bit.
+
+Start-up bench stopped at 0.69 V of supply
+   With the whole modulator as the bias cell's load, the comparator's SR latch resolves near
+   0.69 V of a 10 us ramp at ss, -40 C, and a 5 ns maximum step failed there. The deck now takes a
+   2 ns maximum step.
+
+Supply current hid an unsettled common mode
+   At tt the supply current was flat to 0.1 % across the counted window while v1's common mode
+   moved by 385 mV, so a settling check on the supply current alone was not enough. The dc post
+   checks both.

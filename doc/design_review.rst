@@ -2,8 +2,8 @@ Design review
 =============
 
 The findings below come from the design review of the plan, held before any design work with
-only the specification and the plan to go on, and from a second reading of the plan that added
-two cases (S1 and S2). Each finding below
+only the specification and the plan to go on, from a second reading of the plan that added
+two cases (S1 and S2), and from a review of the first landing (L1 to L10). Each finding
 gives the failing case, its severity, the fix that went into the design and the test or run that
 covers it. Where the covering part is not built yet, the table says so and the part is listed in
 ``signoff/pending``.
@@ -118,3 +118,93 @@ covers it. Where the covering part is not built yet, the table says so and the p
      - ``tb/loop1.sp`` runs at 0.175 V and 0.225 V input common mode and prints the margins of
        both; the dc bench runs the slow corner at 0.225 V. The model parameter decks are not
        built yet.
+
+Review of the first landing
+---------------------------
+
+The landed netlists and benches were read again at design-review depth, with operating points of
+int1 at ff, 1.32 V, 85 C and at ss, 1.08 V, 85 C (once from the benches' ideal bias and once from
+the bias cell) and dc runs at three crossings of the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - loop1, loop2 and noise1 biased the OTAs from an ideal 10 uA and 0.45 V. The bias cell gives
+       16.9 uA and 0.495 V at ff, 1.32 V, 85 C and about 0.57 times nominal at ss, -40 C.
+     - major
+     - Every block bench instantiates the bias cell and takes ib1, ib2 and vcm from it. loop1,
+       noise1 and int1_op also hold the DAC nodes with the dac cell.
+     - The pm_ota1, pm_cm1, pm_ota2, pm_cm2 and noise_int1 rows at every corner, and
+       ``make crossed``.
+   * - L2
+     - With the real bias at ff, 1.32 V, 85 C the fold node of OTA1 sat at 0.337 V and its
+       cascodes 114 mV inside triode, because the fold voltage followed Ib times Rcas.
+     - major
+     - A wide-swing cascode bias (a narrow diode at the cascode length in place of Rcas), fold
+       sinks of twice the width. The fold node now sits at 175, 208 and 243 mV at the slow, typical
+       and fast corners.
+     - ``tb/int1_op.sp`` (schematic only) prints the margin of every stacked device at every
+       corner; ``tb/loop1.sp`` prints OTA1's loaded gain and GBW.
+   * - L3
+     - At ss, 1.08 V, 85 C the density error was 0.022 to 0.030 FS, with the virtual ground sitting
+       near +50 mV while d1p was high and near -7 mV while it was low.
+     - major
+     - The cause was not OTA1's sourcing. The integral CMFB node started at 0 V and was charged by
+       about 2 uA into its 5 pF, so OTA1's output common mode had not settled when the count
+       began, and one output sat near ground. The integral capacitor now hangs from the
+       proportional CMFB node, so that it rises with the diode at start-up. The second stage is
+       class AB as well, which brings the step error at ss, -40 C from 3.7 to 1.4 mV.
+     - The project's row ``density_slow_hot`` (ss, 1.08 V, 85 C, at -0.5 and +0.5 FS); the dc bench
+       prints the mean virtual-ground difference for each fed-back bit at every corner.
+   * - L4
+     - At ss, 1.08 V, 85 C the supply current reached only 0.835 of its final value at the first
+       counted period, and the start-up bench loaded the bias with one small diode.
+     - major
+     - COVER_L4
+     - COVER_L4B
+   * - L5
+     - loop1 and noise1 read device internals and a node inside the C1 capacitor model, so they
+       could not run on the extracted first integrator.
+     - major
+     - int1 brings out OTA1's outputs (op, on), the C1 plates with the CMFB sense (v1p, v1n) and
+       the virtual grounds (vx1p, vx1n) as pins. loop1 breaks both loops between op and v1 with a
+       voltage and a current injection and combines them by Tian's formula. Device readouts moved
+       to ``tb/int1_op.sp``, which runs on the schematic only.
+     - pm_ota1 and noise_int1 in ``signoff/zinchop.toml`` and pm_ota1 in ``signoff/int1.toml``, on
+       the extracted block, with the same deck as on the schematic.
+   * - L6
+     - The 20 pF input capacitor had its bottom plate on one side only.
+     - minor
+     - Two 10 pF capacitors in anti-parallel. Each C1 has its top plate on the virtual ground, so
+       that the bottom plate's substrate capacitance loads v1 rather than lowering the feedback
+       factor at vx1.
+     - LVS of ``signoff/int1.toml``; pm_ota1 and noise_int1 on the extracted block.
+   * - L7
+     - The low end of the input common mode (0.125 V) was never run.
+     - minor
+     - loop1 runs 0.125, 0.175 and 0.225 V and reports the worst. The dc bench takes the input
+       common mode as a parameter.
+     - pm_ota1 and pm_cm1 at every corner, and ``make crossed`` (doc/crossed_corners.rst).
+   * - L8
+     - Neither OTA's output common mode nor OTA1's sourcing was printed.
+     - minor
+     - loop1 prints OTA1's output common mode and its error against vcm, and the output current
+       that OTA1 sources against the demand. loop2 prints OTA2's output common mode.
+     - ``tb/loop1.sp`` and ``tb/loop2.sp`` at every corner.
+   * - L9
+     - The direct-path step was read with about 5 % of the v2 change left in.
+     - minor
+     - COVER_L9
+     - ``tests/test_dc_post.py`` and the dc bench.
+   * - L10
+     - The chopper driver wrote one flip-flop and its drivers out three times.
+     - minor
+     - COVER_L10
+     - The dc bench, which counts the chopping edges of every counted period.

@@ -1,4 +1,5 @@
 * Zinchop chopping generator in d_cosim driving the chopper drivers
+.include cells/chopdrv.spice
 
 .param Ts=4.808n tclk0=1n
 .option method=gear reltol=1e-4

@@ -2,199 +2,238 @@ Zinchop loop1: differential and common-mode loop gain of OTA1 in its integrator,
 .include cells/ota1.spice
 .include cells/int1.spice
 
-* supplies and references
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vrefp vrefp 0 {vrefp}
-Vvcm vcm 0 0.45
-Ibias ib 0 10u
+* supplies through their pin resistance
+Vsupply vdds 0 {vdd}
+Rsupply vdds vdd 0.5
+Vreference vrefs 0 {vrefp}
+Rreference vrefs vrefp 10
 
-* DAC held at one state through the switch resistance
-Rswp d1p vrefp 40
-Rswn d1n vss 40
+* bias cell, ib2 into the bias diode of OTA2
+Xbias vdd 0 ib1 ib2 vcm bias
+Xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
 
-* second integrator held at vcm, its input resistors as the load of v1
-Vv2 v2 0 0.45
+* DAC held with d1p high, d1n low, latch transparent
+* Vmeter reads the DAC current of the low side, which OTA1's on output has to source.
+Rq q 0 1k
+Rqb qb vdd 1k
+Rclk clk 0 1k
+Xdac q qb clk d1p d1m d2p d2n dout vrefp vdd 0 dac
+Vmeter d1m d1n 0
+Cd2p d2p 0 20f
+Cd2n d2n 0 20f
+Cdout dout 0 50f
+
+* load of v1: R2 of the second integrator into its virtual ground
 Vx2 vx2 0 0.25
-R2p v1p vx2 16.5k
-R2n v1n vx2 16.5k
+Xr2p v1p vx2 0 rppd w=1u l=64u b=0
+Xr2n v1n vx2 0 rppd w=1u l=64u b=0
 
 * input common mode and source resistance
-Vicm icm 0 0.175
+.param vicm = 0.175
+Vicm icm 0 {vicm}
 Einp inps icm srv 0 0.5
 Einn inns icm srv 0 -0.5
 Rsp inps inp 25
 Rsn inns inn 25
 
 * The integrator has no DC feedback, so a very slow servo on the differential input
-* balances v1 for the operating point. Its crossover is far below 1 kHz, so the loops are untouched.
+* balances v1 for the operating point. Its crossover is near 1 Hz, far below the loops.
 Gsrv 0 srv v1p v1n 1
 Rsrv srv 0 1e6 noisy=0
-Csrv srv 0 1
+Csrv srv 0 1e3
 
-Xdut inp inn d1p d1n v2 v2 v1p v1n vss vdd vss vdd vss vdd ib vcm vdd vss int1
+* second integrator outputs at their common mode
+Vv2 v2 0 0.45
 
-* loop probes
-* A current source across a series resistor is the Norton form of a series voltage
-* injection. The differential loop is broken at the 55 mOhm resistor inside each C1
-* cap_cmim, next to the OTA outputs, and the common-mode loop at the CMFB sense resistors.
-* The shunt injection goes into v1p and v1n. T follows from Middlebrook's double
-* injection, T = (Tv*Ti - 1)/(Tv + Ti + 2).
-Idmvp v1p xdut.xc1p.1 dc 0 ac 0
-Idmvn v1n xdut.xc1n.1 dc 0 ac 0
-Icmvp v1p xdut.xota.vcs dc 0 ac 0
-Icmvn v1n xdut.xota.vcs dc 0 ac 0
-Iinjp 0 v1p dc 0 ac 0
-Iinjn 0 v1n dc 0 ac 0
+Xdut inp inn d1p d1n v2 v2 op on v1p v1n vx1p vx1n 0 vdd 0 vdd 0 vdd ib1 vcm vdd 0 int1
+
+* starting guess at the pins, which spares the operating point its source stepping at ff
+.nodeset v(v1p)={0.375*vdd} v(v1n)={0.375*vdd} v(vx1p)=0.25 v(vx1n)=0.25 v(op)={0.375*vdd} v(on)={0.375*vdd}
+
+* loop probes between the OTA outputs and v1
+* Both loops pass through these pins alone, the differential one through C1 and the
+* common-mode one through the sense resistors as well. Tian's double injection gives
+* T = -1/(1 - 1/(2(BC - AD) + A + D)) from a voltage run (A = v(op), B = i(Vt)) and a
+* current run (C, D) at the same break.
+Vtp op v1p dc 0 ac 0
+Vtn on v1n dc 0 ac 0
+Itp 0 op dc 0 ac 0
+Itn 0 on dc 0 ac 0
+
+* sourcing test after the small-signal runs: a 160 uA step drawn from v1n for 10 ns (the DAC
+* step that on must source), then a draw that ramps to 1 mA in 200 ns. A ramp that never pulls
+* the virtual ground 10 mV off is printed as the full 1000 uA.
+Ipull v1n 0 dc 0 pwl(0 0 5n 0 5.05n 160u 15n 160u 15.05n 0 30n 0 230n 1m)
+
+.option method=gear reltol=1e-4
 
 .control
 set noaskquit
+set num_threads=1
 set worst_dm = 1000
 set worst_cm = 1000
 set count_dm = 0
 set count_cm = 0
-set worst_sat = 1000
-set cgate_a = 0
-set cgate_b = 0
-set cgate_c = 0
+set count_ota = 0
+set worst_gain = 1000
+set worst_gbw = 1e6
 
-foreach tag 175 225
-  if $tag = 175
-    alter @vicm[dc] = 0.175
-  else
-    alter @vicm[dc] = 0.225
-  end
+foreach tag 125 175 225
+  alter @vicm[dc] = 0.$tag
   op
+  let cm_tag = $tag
 
-  * saturation margins of the pairs and tails
-  foreach path a b c
-    let vds_pp = abs(@n.xdut.xota.xp{$path}.xmp.nsg13_lv_pmos[vds])
-    let sat_pp = 1000*(vds_pp - abs(@n.xdut.xota.xp{$path}.xmp.nsg13_lv_pmos[vdss]))
-    let vds_pn = abs(@n.xdut.xota.xp{$path}.xmn.nsg13_lv_pmos[vds])
-    let sat_pn = 1000*(vds_pn - abs(@n.xdut.xota.xp{$path}.xmn.nsg13_lv_pmos[vdss]))
-    let vds_t = abs(@n.xdut.xota.xp{$path}.xtail.nsg13_lv_pmos[vds])
-    let sat_t = 1000*(vds_t - abs(@n.xdut.xota.xp{$path}.xtail.nsg13_lv_pmos[vdss]))
-    let vds_t_mv = 1000*vds_t
-    echo sat_mv_{$path}_pair_p_cm{$tag} = $&sat_pp
-    echo sat_mv_{$path}_pair_n_cm{$tag} = $&sat_pn
-    echo sat_mv_{$path}_tail_cm{$tag} = $&sat_t
-    echo vds_mv_{$path}_tail_cm{$tag} = $&vds_t_mv
-    foreach margin $&sat_pp $&sat_pn $&sat_t
-      if $margin < $worst_sat
-        set worst_sat = $margin
-      end
-    end
-  end
-
-  * gate capacitance of each path's input device, the larger of both common modes
-  let cg = 1e15*abs(@n.xdut.xota.xpa.xmp.nsg13_lv_pmos[cgg])
-  if cg > $cgate_a
-    set cgate_a = $&cg
-  end
-  let cg = 1e15*abs(@n.xdut.xota.xpb.xmp.nsg13_lv_pmos[cgg])
-  if cg > $cgate_b
-    set cgate_b = $&cg
-  end
-  let cg = 1e15*abs(@n.xdut.xota.xpc.xmp.nsg13_lv_pmos[cgg])
-  if cg > $cgate_c
-    set cgate_c = $&cg
-  end
-
-  * operating point
-  let vx1_mv = 1000*v(xdut.vx1p)
-  let fold_mv = 1000*v(xdut.xota.foldp)
-  let o1_mv = 1000*v(xdut.xota.o1p)
-  let v1cm_mv = 500*(v(v1p) + v(v1n))
-  let idd_ma = -1000*i(vdd)
+  * operating point at the pins
+  let vx1_mv = 500*(v(vx1p) + v(vx1n))
+  let out_cm_mv = 500*(v(op) + v(on))
+  let v1_cm_mv = 500*(v(v1p) + v(v1n))
+  let vcm_mv = 1000*v(vcm)
+  let out_cm_err_mv = out_cm_mv - vcm_mv
+  let idd_ma = -1000*i(vsupply)
+  let idac_low_ua = 1e6*abs(i(vmeter))
+  let demand_ua = idac_low_ua*(1 + 0.4/v(vx1n))
   echo vx1_mv_cm{$tag} = $&vx1_mv
-  echo fold_mv_cm{$tag} = $&fold_mv
-  echo o1_mv_cm{$tag} = $&o1_mv
-  echo v1cm_mv_cm{$tag} = $&v1cm_mv
+  echo out_cm_mv_cm{$tag} = $&out_cm_mv
+  echo v1_cm_mv_cm{$tag} = $&v1_cm_mv
+  echo vcm_mv_cm{$tag} = $&vcm_mv
+  echo out_cm_err_mv_cm{$tag} = $&out_cm_err_mv
   echo idd_ma_cm{$tag} = $&idd_ma
+  set demand = $&demand_ua
 
   * differential, voltage injection
-  alter @idmvp[acmag] = 1
-  alter @idmvn[acmag] = -1
+  alter @vtp[acmag] = 1
+  alter @vtn[acmag] = 1
+  alter @vtn[acphase] = 180
   ac dec 40 1e3 1e10
-  let ya = v(v1p) - v(v1n)
-  let tv = -ya/(ya + 2*0.055)
+  let a = (v(op) - v(on))/2
+  let b = (i(vtp) - i(vtn))/2
+  let beta = (v(vx1p) - v(vx1n))/(v(v1p) - v(v1n))
   set dmv = $curplot
-  alter @idmvp[acmag] = 0
-  alter @idmvn[acmag] = 0
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
+  alter @vtn[acphase] = 0
 
   * differential, current injection
-  alter @iinjp[acmag] = 1
-  alter @iinjn[acmag] = -1
+  alter @itp[acmag] = 1
+  alter @itn[acmag] = 1
+  alter @itn[acphase] = 180
   ac dec 40 1e3 1e10
-  let ix = (v(v1p) - v(xdut.xc1p.1) - v(v1n) + v(xdut.xc1n.1))/0.055
-  let ti = (2 - ix)/ix
-  let tv = {$dmv}.tv
-  let tdm = (tv*ti - 1)/(tv + ti + 2)
-  let tdm_mag = mag(tdm)
+  let c = (v(op) - v(on))/2
+  let d = (i(vtp) - i(vtn))/2
+  let a = {$dmv}.a
+  let b = {$dmv}.b
+  let tdm = -1/(1 - 1/(2*(b*c - a*d) + a + d))
+  let tdm_db = db(tdm)
   let tdm_ph = 180/pi*cph(tdm)
-  meas ac fdm_{$tag} when tdm_mag=1 fall=last
-  meas ac phdm_{$tag} find tdm_ph at=fdm_{$tag}
-  let pm = 180 + phdm_{$tag}
-  let pm = pm - 360*floor((pm + 180)/360)
-  let ugf = fdm_{$tag}/1e6
-  echo pm_dm_deg_cm{$tag} = $&pm
-  echo ugf_dm_mhz_cm{$tag} = $&ugf
-  if pm < $worst_dm
-    set worst_dm = $&pm
+  alter @itp[acmag] = 0
+  alter @itn[acmag] = 0
+  alter @itn[acphase] = 0
+
+  * OTA1 gain loaded by the integrator, the loop gain over the feedback factor v(vx1)/v(v1)
+  let aota_db = db(tdm) - db({$dmv}.beta)
+  let gain_db = -1000
+  let fgbw = -1
+  meas ac gain_db find aota_db at=1e3
+  meas ac fgbw when aota_db=0 fall=1
+  if (gain_db > -1000) & (fgbw > 0)
+    let gain = gain_db
+    let gbw = fgbw/1e6
+    echo ota_gain_db_cm{$tag} = $&gain
+    echo ota_gbw_mhz_cm{$tag} = $&gbw
+    if gain < $worst_gain
+      set worst_gain = $&gain
+    end
+    if gbw < $worst_gbw
+      set worst_gbw = $&gbw
+    end
+    let count = $count_ota + 1
+    set count_ota = $&count
   end
-  let count = $count_dm + 1
-  set count_dm = $&count
-  alter @iinjp[acmag] = 0
-  alter @iinjn[acmag] = 0
+
+  let fdm = -1
+  let phdm = -1000
+  meas ac fdm when tdm_db=0 fall=last
+  meas ac phdm find tdm_ph at=fdm
+  if (fdm > 0) & (phdm > -1000)
+    let pm = 180 + phdm
+    let pm = pm - 360*floor((pm + 180)/360)
+    let ugf = fdm/1e6
+    echo pm_dm_deg_cm{$tag} = $&pm
+    echo ugf_dm_mhz_cm{$tag} = $&ugf
+    if pm < $worst_dm
+      set worst_dm = $&pm
+    end
+    let count = $count_dm + 1
+    set count_dm = $&count
+  end
 
   * common mode, voltage injection
-  set rsp = $&@n.xdut.xota.xrsp.nr1[r_ac]
-  set rsn = $&@n.xdut.xota.xrsn.nr1[r_ac]
-  alter @icmvp[acmag] = 1
-  alter @icmvn[acmag] = 1
+  alter @vtp[acmag] = 1
+  alter @vtn[acmag] = 1
   ac dec 40 1e3 1e10
-  let ya = v(v1p) + v(v1n)
-  let tv = -ya/(ya + $rsp + $rsn)
+  let a = (v(op) + v(on))/2
+  let b = (i(vtp) + i(vtn))/2
   set cmv = $curplot
-  alter @icmvp[acmag] = 0
-  alter @icmvn[acmag] = 0
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
 
   * common mode, current injection
-  alter @iinjp[acmag] = 1
-  alter @iinjn[acmag] = 1
+  alter @itp[acmag] = 1
+  alter @itn[acmag] = 1
   ac dec 40 1e3 1e10
-  let ix = (v(v1p) - v(xdut.xota.vcs))/$rsp + (v(v1n) - v(xdut.xota.vcs))/$rsn
-  let ti = (2 - ix)/ix
-  let tv = {$cmv}.tv
-  let tcm = (tv*ti - 1)/(tv + ti + 2)
-  let tcm_mag = mag(tcm)
+  let c = (v(op) + v(on))/2
+  let d = (i(vtp) + i(vtn))/2
+  let a = {$cmv}.a
+  let b = {$cmv}.b
+  let tcm = -1/(1 - 1/(2*(b*c - a*d) + a + d))
+  let tcm_db = db(tcm)
   let tcm_ph = 180/pi*cph(tcm)
-  meas ac fcm_{$tag} when tcm_mag=1 fall=last
-  meas ac phcm_{$tag} find tcm_ph at=fcm_{$tag}
-  let pm = 180 + phcm_{$tag}
-  let pm = pm - 360*floor((pm + 180)/360)
-  let ugf = fcm_{$tag}/1e6
-  echo pm_cm_deg_cm{$tag} = $&pm
-  echo ugf_cm_mhz_cm{$tag} = $&ugf
-  if pm < $worst_cm
-    set worst_cm = $&pm
+  alter @itp[acmag] = 0
+  alter @itn[acmag] = 0
+  let fcm = -1
+  let phcm = -1000
+  meas ac fcm when tcm_db=0 fall=last
+  meas ac phcm find tcm_ph at=fcm
+  if (fcm > 0) & (phcm > -1000)
+    let pm = 180 + phcm
+    let pm = pm - 360*floor((pm + 180)/360)
+    let ugf = fcm/1e6
+    echo pm_cm_deg_cm{$tag} = $&pm
+    echo ugf_cm_mhz_cm{$tag} = $&ugf
+    if pm < $worst_cm
+      set worst_cm = $&pm
+    end
+    let count = $count_cm + 1
+    set count_cm = $&count
   end
-  let count = $count_cm + 1
-  set count_cm = $&count
-  alter @iinjp[acmag] = 0
-  alter @iinjn[acmag] = 0
+
+  * sourcing, the virtual-ground error under the step and the draw that pulls it 10 mV off
+  tran 0.1n 230n
+  let vxerr = abs(v(vx1p) - v(vx1n) - (v(vx1p)[0] - v(vx1n)[0]))
+  let step_err = -1
+  meas tran step_err avg vxerr from=7n to=15n
+  if step_err >= 0
+    let err_mv = 1000*step_err
+    echo src_step_err_mv_cm{$tag} = $&err_mv
+  end
+  let ramp_ua = 1000*(time - 30n)/200n
+  let hit = (time > 30n)*(vxerr >= 10m)
+  let candidate = hit*ramp_ua + (1 - hit)*1000
+  let limit = vecmin(candidate)
+  echo src_limit_ua_cm{$tag} = $&limit
+  echo src_demand_ua_cm{$tag} = $demand
 end
 
-* the worst margins are printed only when both common modes gave one
-if $count_dm = 2
+* worst figures, printed only when every input common mode gave one
+if $count_dm = 3
   echo pm_deg = $worst_dm
 end
-if $count_cm = 2
+if $count_cm = 3
   echo cm_pm_deg = $worst_cm
 end
-echo sat_margin_min_mv = $worst_sat
-echo cgate_ff_a = $cgate_a
-echo cgate_ff_b = $cgate_b
-echo cgate_ff_c = $cgate_c
+if $count_ota = 3
+  echo ota_gain_db = $worst_gain
+  echo ota_gbw_mhz = $worst_gbw
+end
 .endc
 .end

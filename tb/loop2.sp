@@ -1,28 +1,39 @@
 Zinchop second integrator loop gain
 .include cells/int2.spice
 
-.param vcmv=0.45
-
-* supplies and bias
-* The comparator has its own supply, so that supply_ua is the OTA2 current alone.
-Vdd vdd 0 {vdd}
+* supplies through their pin resistance
+* The comparator has its own supply, so that supply_ua is the OTA2 and bias current alone.
+Vsupply vdds 0 {vdd}
+Rsupply vdds vdd 0.5
 Vddc vddc 0 {vdd}
-Vref vrefp 0 {vrefp}
-Vcm vcm 0 {vcmv}
-Iib ib 0 10u
+Vreference vrefs 0 {vrefp}
+Rreference vrefs vrefp 10
+
+* bias cell, ib1 into the bias diode of OTA1
+Xbias vdd 0 ib1 ib vcm bias
+Xib1 ib1 ib1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * first integrator outputs
 * A DC-only servo trims v1 so that the integrator outputs stay near balance with DAC2 held at one state.
 Esense dm 0 v2p v2n 1
 Rlp dm dmlp 1
 Clp dmlp 0 1e6
-Bv1p v1p 0 V = {vcmv} + max(-0.3, min(0.3, 20*v(dmlp)))
-Bv1n v1n 0 V = {vcmv} - max(-0.3, min(0.3, 20*v(dmlp)))
+Bv1p v1p 0 V = v(vcm) + max(-0.3, min(0.3, 20*v(dmlp)))
+Bv1n v1n 0 V = v(vcm) - max(-0.3, min(0.3, 20*v(dmlp)))
 .nodeset v(v2p)=0.45 v(v2n)=0.45 v(xint.vx2p)=0.25 v(xint.vx2n)=0.25
 
-* integrator and comparator, DAC2 at bit = 1, comparator in reset
-Xint v1p v1n vrefp 0 v2p v2n ib vcm vdd 0 int2
-Xcmp v2p v2n vrefp 0 0 q qb vddc 0 comparator
+* DAC held with d2p high, d2n low, latch transparent, d1p and d1n open
+Rqd qd 0 1k
+Rqbd qbd vdd 1k
+Rclkd clkd 0 1k
+Xdac qd qbd clkd d1p d1n d2p d2n dout vrefp vdd 0 dac
+Cd1p d1p 0 50f
+Cd1n d1n 0 50f
+Cdout dout 0 50f
+
+* integrator and comparator, comparator in reset
+Xint v1p v1n d2p d2n v2p v2n ib vcm vdd 0 int2
+Xcmp v2p v2n d2p d2n 0 q qb vddc 0 comparator
 * Start the SR latch in one state, so that the operating point does not settle it half way.
 .nodeset v(q)={vdd} v(qb)=0
 
@@ -53,11 +64,13 @@ let sat_all[3] = sat_mv_cmfb_pair_p
 let sat_all[4] = sat_mv_cmfb_pair_n
 let sat_all[5] = sat_mv_cmfb_tail
 let sat_margin_min_mv = vecmin(sat_all)
-let supply_ua = -1e6*i(vdd)
+let supply_ua = -1e6*i(vsupply)
 let v2_cm_mv = 500*(v(v2p) + v(v2n))
+let vcm_mv = 1000*v(vcm)
+let v2_cm_err_mv = v2_cm_mv - vcm_mv
 let vx2_cm_mv = 500*(v(xint.vx2p) + v(xint.vx2n))
 print sat_mv_pair_p sat_mv_pair_n sat_mv_tail sat_mv_cmfb_pair_p sat_mv_cmfb_pair_n sat_mv_cmfb_tail sat_margin_min_mv
-print supply_ua v2_cm_mv vx2_cm_mv
+print supply_ua v2_cm_mv vcm_mv v2_cm_err_mv vx2_cm_mv
 
 * differential loop, voltage injection
 alter @vprp[acmag] = 1

@@ -3,6 +3,7 @@
 .include cells/ota1.spice
 .include cells/int1.spice
 .include cells/int2.spice
+.include cells/chopdrv.spice
 .include cells/zinchop.spice
 
 * chopping generator, compiled by make build
@@ -12,7 +13,10 @@
 .param tper = {1/208e6}
 .param tclk0 = 20n
 .param trst = 100n
-.param kcount = 80
+* Counting starts once OTA1's output common mode has settled. Its CMFB integral node slews for
+* about 460 periods after the supply ramp at ss, 1.08 V, -40 C, and dc_post fails the run if the
+* common mode or the supply current still drifts across the counted window.
+.param kcount = 468
 .param tstop = {tclk0 + (kcount + 208 + 1) * tper}
 
 * The slow corner (the only one below 1.1 V) runs at the top of the permitted input
@@ -48,19 +52,23 @@ Rinn inns inn 25
 Xdut vdd 0 vrefp inp inn clk rst_n chop_en dout zinchop
 Cdout dout 0 50f
 
+* The d_cosim generator makes ngspice cut trtol from 7 to 1, which doubles the time points at
+* every clock edge. xtrtol=3 takes back most of that. With 7 the slow corner ends in "timestep
+* too small" when OTA1's output common mode comes up.
 .option method=gear klu
-.tran 20p {tstop} 0 50p
+.tran 20p {tstop} 0 100p
 
 .control
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n)
+save v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n) v(xdut.vx1p) v(xdut.vx1n) v(xdut.v1p) v(xdut.v1n)
 run
 echo "vdd $&supply" > dc_setup.txt
 echo "tper $&tper" >> dc_setup.txt
 echo "tclk0 $&tclk0" >> dc_setup.txt
 echo "kcount $&kcount" >> dc_setup.txt
-wrdata dc.dat v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n)
-rusage totaltime
+wrdata dc.dat v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n) v(xdut.vx1p) v(xdut.vx1n) v(xdut.v1p) v(xdut.v1n)
+rusage all
 .endc
 .end

@@ -2,23 +2,29 @@ Zinchop noise1: input-referred noise of the first integrator at 1 MHz, a static 
 .include cells/ota1.spice
 .include cells/int1.spice
 
-* supplies and references
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vrefp vrefp 0 {vrefp}
-Vvcm vcm 0 0.45
-Ibias ib 0 10u
+* supplies through their pin resistance
+Vsupply vdds 0 {vdd}
+Rsupply vdds vdd 0.5
+Vreference vrefs 0 {vrefp}
+Rreference vrefs vrefp 10
 
-* DAC held at one state through the switch resistance
-Rswp d1p vrefp 40
-Rswn d1n vss 40
+* bias cell, ib2 into the bias diode of OTA2
+Xbias vdd 0 ib1 ib2 vcm bias
+Xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=0.68p ad=0.68p ps=6.68u pd=6.68u
 
-* second integrator held at vcm, its input resistors as the load of v1
-* Their noise belongs to the second integrator, so they are noiseless here.
-Vv2 v2 0 0.45
+* DAC held with d1p high, d1n low, latch transparent
+Rq q 0 1k
+Rqb qb vdd 1k
+Rclk clk 0 1k
+Xdac q qb clk d1p d1n d2p d2n dout vrefp vdd 0 dac
+Cd2p d2p 0 20f
+Cd2n d2n 0 20f
+Cdout dout 0 50f
+
+* load of v1: R2 of the second integrator into its virtual ground
 Vx2 vx2 0 0.25
-R2p v1p vx2 16.5k noisy=0
-R2n v1n vx2 16.5k noisy=0
+Xr2p v1p vx2 0 rppd w=1u l=64u b=0
+Xr2n v1n vx2 0 rppd w=1u l=64u b=0
 
 * differential input around the common mode, through the source resistance
 Vicm icm 0 0.175
@@ -31,29 +37,22 @@ Rsn inns inn 25
 * slow servo that balances v1, as in loop1
 Gsrv 0 srv v1p v1n 1
 Rsrv srv 0 1e6 noisy=0
-Csrv srv 0 1
+Csrv srv 0 1e3
 
-Xdut inp inn d1p d1n v2 v2 v1p v1n vss vdd vss vdd vss vdd ib vcm vdd vss int1
+Vv2 v2 0 0.45
+
+* On chip op and v1p are one net, as are on and v1n.
+Xdut inp inn d1p d1n v2 v2 v1p v1n v1p v1n vx1p vx1n 0 vdd 0 vdd 0 vdd ib1 vcm vdd 0 int1
+
+* starting guess at the pins, which spares the operating point its source stepping at ff
+.nodeset v(v1p)={0.375*vdd} v(v1n)={0.375*vdd} v(vx1p)=0.25 v(vx1n)=0.25
 
 .control
 set noaskquit
+set num_threads=1
 op
 noise v(v1p,v1n) vdiff lin 1 1e6 1e6 1
-setplot noise1
 let vn = 1e9*inoise_spectrum
 echo vn_1mhz_nv = $&vn
-
-* input-referred share of a few devices, so that a silent resistor model would show
-let gain = onoise_spectrum/inoise_spectrum
-let vn_rin_nv = 1e9*onoise_n.xdut.xrip1.nr1/gain
-let vn_rdac_nv = 1e9*onoise_n.xdut.xrdp.nr1/gain
-let vn_pair_nv = 1e9*onoise_n.xdut.xota.xpa.xmp.nsg13_lv_pmos/gain
-let vn_sink_nv = 1e9*onoise_n.xdut.xota.xskp.nsg13_lv_nmos/gain
-let vn_top_nv = 1e9*onoise_n.xdut.xota.xtpp.nsg13_lv_pmos/gain
-echo vn_rin_half_nv = $&vn_rin_nv
-echo vn_rdac_nv = $&vn_rdac_nv
-echo vn_pair_device_nv = $&vn_pair_nv
-echo vn_sink_nv = $&vn_sink_nv
-echo vn_top_nv = $&vn_top_nv
 .endc
 .end

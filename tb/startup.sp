@@ -1,25 +1,60 @@
-* Zinchop bias start-up from a supply ramp
+* Zinchop bias start-up from a supply ramp, with the whole modulator as its load
+
+.include cells/ota1.spice
+.include cells/int1.spice
+.include cells/int2.spice
+.include cells/chopdrv.spice
+
+* chopping generator, compiled by make build
+.model chopgen d_cosim(simulation="ivlng" sim_args=["$ROOT/build/chopgen/chopgen.vvp"] delay=20p)
 
 .option method=gear reltol=1e-4
 
-* supply ramp, 0 to vdd in ramp_us
-Vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
+* Same default as the dc bench; the crossings set it from the command line.
+.param vicm = {vdd < 1.1 ? 0.225 : 0.175}
+
+* supplies, ramped from 0 in ramp_us
+Vsupply vdds 0 pwl(0 0 {ramp_us*1u} {vdd})
+Rsupply vdds vdd 0.5
+Vreference vrefs 0 pwl(0 0 {ramp_us*1u} {vrefp})
+Rreference vrefs vrefp 10
 Vramp ramp_end 0 {ramp_us}
 Rramp ramp_end 0 1meg
 
+* pins held still through their source impedance
+* The clock stays low, so the comparator, DAC and chopper flip-flops hold whatever state they
+* powered up in, and the bias sees the integrators' static load.
+Rclock clk 0 50
+Rreset rst_n 0 50
+Rchop chop_en 0 50
+Vinp inps 0 {vicm}
+Rinp inps inp 25
+Vinn inns 0 {vicm}
+Rinn inns inn 25
+
+* the top level as in cells/zinchop.spice, with a current probe in each bias line
+Xclock clk clkc clkd clkh clkg vdd 0 clkbuf
 Xbias vdd 0 ib1 ib2 vcm bias
+Vm1 ib1_load ib1 0
+Vm2 ib2_load ib2 0
+Xint1 inp inn d1p d1n v2p v2n v1p v1n v1p v1n vx1p vx1n cha chab chb chbb chc chcb ib1_load vcm vdd 0 int1
+Xint2 v1p v1n d2p d2n v2p v2n ib2_load vcm vdd 0 int2
+Xcmp v2p v2n d2p d2n clkc q qb vdd 0 comparator
+Xdac q qb clkd d1p d1n d2p d2n dout vrefp vdd 0 dac
+Cdout dout 0 50f
+Agenin [chop_en rst_n clkg] [gen grst gclk] startup_tologic
+Agen [gen grst gclk] [gc gb ga] chopgen
+Agenout [gc gb ga] [c b a] startup_toanalog
+.model startup_tologic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
+.model startup_toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
+Xchop clkh a b c cha chab chb chbb chc chcb vdd 0 chopdrv
 
-* OTA bias diodes, each fed through a current probe
-Vm1 vdd s1 0
-Vm2 vdd s2 0
-XMl1 ib1 ib1 s1 s1 sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMl2 ib2 ib2 s2 s2 sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CMFB gate load on vcm
-Cvcm vcm 0 50f
-
-.tran 5n {ramp_us*1u + 12u}
+* The comparator's SR latch resolves from its power-up state near 0.69 V at the slow corner, and
+* with longer steps the Newton iterations lose it there (timestep too small).
+.tran 5n {ramp_us*1u + 12u} 0 2n
 
 .control
+save v(ramp_end) i(Vm1) i(Vm2)
 run
 linearize v(ramp_end) i(Vm1) i(Vm2)
 let tramp = v(ramp_end)[0] * 1u

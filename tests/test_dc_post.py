@@ -8,10 +8,16 @@ PERIOD = 4.8e-9
 START = 20e-9
 FIRST = 4
 VDD = 1.2
+RATIO = 136 / (7.5 + 136)
 
 
-def write_run(folder, bits, differential, supply_ma=2.0, sequence=None, direct_mv=-86.0):
-    """A record shaped like the deck's, with DOUT changing at each falling edge."""
+def write_run(folder, bits, differential, supply_ma=2.0, sequence=None, direct_mv=-86.0,
+              supply_rise=0.0, vx1_mv=(50.0, -7.0), v1_cm_rise_mv=0.0, drop=()):
+    """A record shaped like the deck's, with DOUT changing at each falling edge.
+
+    The supply current rises by supply_rise (a fraction) across the counted window, and
+    vx1p - vx1n sits at vx1_mv[0] while DOUT is high and at vx1_mv[1] while it is low.
+    """
     periods = FIRST + len(bits) + 2
     time = np.linspace(0, START + periods * PERIOD, periods * 100 + 1)
     edge_index = np.floor((time - START) / PERIOD - 0.5).astype(int)
@@ -28,19 +34,25 @@ def write_run(folder, bits, differential, supply_ma=2.0, sequence=None, direct_m
     fed_back = np.interp(time - 0.3e-9, time, fed_back)
     # v2 ramps against the bit, as the DAC2 current makes it, and must not count as direct path
     v2_ramp = -0.02 * np.cumsum(fed_back) / 100
+    counted = (time - START - FIRST * PERIOD) / (len(bits) * PERIOD)
+    supply = supply_ma * 1e-3 * (1 + supply_rise * np.clip(counted, 0, 1))
+    vx1 = np.where(dout > VDD / 2, vx1_mv[0], vx1_mv[1]) * 1e-3
+    v1_cm = 0.45 + v1_cm_rise_mv * 1e-3 * np.clip(counted, 0, 1)
     columns = {
         "time": time, "v(dout)": dout,
         "v(inp)": np.full_like(time, 0.175 + differential / 2),
         "v(inn)": np.full_like(time, 0.175 - differential / 2),
         "v(vdd)": np.full_like(time, VDD), "v(vrefp)": np.full_like(time, 0.8),
-        "i(vsupply)": np.full_like(time, -supply_ma * 1e-3),
+        "i(vsupply)": -supply,
         "i(vreference)": np.full_like(time, -0.1e-3),
         "v(xdut.cha)": phases[0], "v(xdut.chb)": phases[1], "v(xdut.chc)": phases[2],
-        "v(xdut.xcmp.cp)": 0.45 + fed_back * direct_mv * 1e-3 / 4 + v2_ramp / 2,
-        "v(xdut.xcmp.cn)": 0.45 - fed_back * direct_mv * 1e-3 / 4 - v2_ramp / 2,
+        "v(xdut.xcmp.cp)": 0.45 + fed_back * direct_mv * 1e-3 / 4 + RATIO * v2_ramp / 2,
+        "v(xdut.xcmp.cn)": 0.45 - fed_back * direct_mv * 1e-3 / 4 - RATIO * v2_ramp / 2,
         "v(xdut.v2p)": 0.47 + v2_ramp / 2, "v(xdut.v2n)": 0.43 - v2_ramp / 2,
+        "v(xdut.vx1p)": 0.25 + vx1 / 2, "v(xdut.vx1n)": 0.25 - vx1 / 2,
+        "v(xdut.v1p)": v1_cm + v2_ramp, "v(xdut.v1n)": v1_cm - v2_ramp,
     }
-    names = list(columns)
+    names = [name for name in columns if name not in drop]
     np.savetxt(folder / "dc.dat", np.column_stack([columns[name] for name in names]),
                header=" ".join(names), comments="")
     (folder / "dc_setup.txt").write_text(
@@ -57,6 +69,91 @@ def test_known_density_power_and_edges(tmp_path):
     assert result["chop_edges_min"] == result["chop_edges_max"] == 1
     assert result["direct_step_mv"] == pytest.approx(-86.0, rel=0.01)
     assert result["v2_peak_mv"] > 40.0
+    assert result["supply_drift_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["v1_cm_mv"] == pytest.approx(450.0)
+    assert result["v1_cm_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["vx1_bit_high_mv"] == pytest.approx(50.0, rel=0.01)
+    assert result["vx1_bit_low_mv"] == pytest.approx(-7.0, rel=0.05)
+    assert result["vx1_dac_step_mv"] == pytest.approx(57.0, rel=0.01)
+
+
+def test_direct_path_takes_out_only_the_share_of_v2_at_the_comparator():
+    assert dc_post.summing_ratio() == pytest.approx(RATIO)
+    time = np.linspace(0.0, 10 * PERIOD, 1001)
+    bits = np.array([1, -1] * 5)
+    falling = (np.arange(10) + 0.5) * PERIOD
+    state = 0.1 * time / time[-1]
+    # with no direct path at all, what is left of the v2 change must be nothing
+    summing = RATIO * state
+    step = dc_post.direct_step(time, summing, state, bits, falling, PERIOD, RATIO)
+    assert step == pytest.approx(0.0, abs=1e-12)
+    unweighted = dc_post.direct_step(time, summing, state, bits, falling, PERIOD, 1.0)
+    assert abs(unweighted) > 1e-5
+
+
+@pytest.mark.parametrize("text", [
+    "Xrap v2p cp vss rppd w=1u l=7.5u b=0\n",
+    "Xrap v2p cp vss rppd w=1u l=7.5u b=0\nXrbp d2n cp vss rppd w=2u l=136u b=0\n",
+    "Xrap v2p cp vss rppd w=1u b=0\nXrbp d2n cp vss rppd w=1u l=136u b=0\n",
+])
+def test_summing_ratio_refuses_a_garbled_cell(tmp_path, text):
+    (tmp_path / "comparator.spice").write_text(text)
+    with pytest.raises(MeasureError):
+        dc_post.summing_ratio(str(tmp_path / "comparator.spice"))
+
+
+def test_summing_ratio_of_unequal_lengths(tmp_path):
+    (tmp_path / "comparator.spice").write_text(
+        "Xrbp d2n cp vss rppd w=1u l=30u b=0\nXrap v2p cp vss rppd w=1u l=10u b=0\n")
+    assert dc_post.summing_ratio(str(tmp_path / "comparator.spice")) == pytest.approx(0.75)
+
+
+def test_supply_drift_of_a_known_ramp(tmp_path):
+    write_run(tmp_path, [1, 1, 1, -1] * 52, 0.2, supply_rise=0.008)
+    # frame means sit at 13/208 and 195/208 of the ramp
+    first, last = 1 + 0.008 * 13 / 208, 1 + 0.008 * 195 / 208
+    result = dc_post.figures(str(tmp_path))
+    assert result["supply_drift_pct"] == pytest.approx(100 * (first - last) / last, rel=0.01)
+
+
+@pytest.mark.parametrize("rise", [0.02, -0.02])
+def test_supply_drift_of_two_percent_fails(tmp_path, rise):
+    write_run(tmp_path, [1, 1, 1, -1] * 52, 0.2, supply_rise=rise)
+    with pytest.raises(MeasureError, match="supply_drift_pct"):
+        dc_post.figures(str(tmp_path))
+
+
+def test_common_mode_of_the_first_integrator_must_have_settled(tmp_path):
+    write_run(tmp_path, [1, 1, 1, -1] * 52, 0.2, v1_cm_rise_mv=8.0)
+    # frame means sit at 13/208 and 195/208 of the ramp
+    assert dc_post.figures(str(tmp_path))["v1_cm_drift_mv"] == pytest.approx(-8.0 * 182 / 208, rel=0.01)
+    write_run(tmp_path, [1, 1, 1, -1] * 52, 0.2, v1_cm_rise_mv=-400.0)
+    with pytest.raises(MeasureError, match="v1_cm_drift_mv"):
+        dc_post.figures(str(tmp_path))
+
+
+def test_virtual_ground_step_keeps_its_sign(tmp_path):
+    write_run(tmp_path, [1, -1, -1, 1] * 52, 0.0, vx1_mv=(-7.0, 50.0))
+    assert dc_post.figures(str(tmp_path))["vx1_dac_step_mv"] == pytest.approx(-57.0, rel=0.01)
+
+
+@pytest.mark.parametrize("drop", [("v(xdut.vx1p)",), ("i(vsupply)",), ("v(xdut.v1n)",)])
+def test_record_without_virtual_ground_or_supply_fails(tmp_path, drop):
+    write_run(tmp_path, [1, -1] * 104, 0.0, drop=drop)
+    with pytest.raises(MeasureError):
+        dc_post.figures(str(tmp_path))
+
+
+def test_garbled_supply_current_fails(tmp_path):
+    write_run(tmp_path, [1, -1] * 104, 0.0)
+    lines = (tmp_path / "dc.dat").read_text().splitlines()
+    column = lines[0].split().index("i(vsupply)")
+    fields = lines[500].split()
+    fields[column] = "-2.0e-3x"
+    lines[500] = " ".join(fields)
+    (tmp_path / "dc.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        dc_post.figures(str(tmp_path))
 
 
 def test_direct_path_with_the_wrong_sign_fails(tmp_path):

@@ -3,7 +3,7 @@ import pytest
 
 from zinchop import chopping
 from zinchop.measure import (MeasureError, average_power, density_error, edges_per_period,
-                             logic_levels, read_table, sample, worst)
+                             logic_levels, read_table, sample, window_means, worst)
 
 
 def write(path, text):
@@ -123,3 +123,21 @@ def test_worst_refuses_nothing_and_nan():
         worst([])
     with pytest.raises(MeasureError):
         worst([0.1, float("nan")])
+
+
+def test_window_means_of_a_ramp_and_a_step():
+    time = np.array([0.0, 1.0, 2.0, 2.0 + 1e-9, 4.0])
+    values = np.array([0.0, 1.0, 1.0, 3.0, 3.0])
+    means = window_means(time, values, [0.0, 0.5, 3.0], [1.0, 1.5, 4.0])
+    assert means == pytest.approx([0.5, 0.875, 3.0])
+    assert window_means(time, values, [1.0], [4.0])[0] == pytest.approx((1.0 + 6.0) / 3, rel=1e-6)
+
+
+def test_window_means_refuse_bad_windows():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError):
+        window_means(time, time, [0.5], [0.5])
+    with pytest.raises(MeasureError):
+        window_means(time, time, [0.5], [1.5])
+    with pytest.raises(MeasureError):
+        window_means(time, time, [0.1, 0.2], [0.3])

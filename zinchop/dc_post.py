@@ -1,19 +1,35 @@
 """Bit density, power and chopping edges of one dc run of tb/modulator.sp."""
 
 import os
+import re
 import sys
 
 import numpy as np
 
 from zinchop.measure import (MeasureError, average_power, density_error, edges_per_period,
-                             logic_levels, read_table, sample, worst)
+                             logic_levels, read_table, sample, window_means, worst)
 
 COUNTED_PERIODS = 208
+FRAME_PERIODS = 26
 CHOP_PHASES = ("v(xdut.cha)", "v(xdut.chb)", "v(xdut.chc)")
 SUM_NODES = ("v(xdut.xcmp.cp)", "v(xdut.xcmp.cn)")
 STATE_NODES = ("v(xdut.v2p)", "v(xdut.v2n)")
+VIRTUAL_GROUNDS = ("v(xdut.vx1p)", "v(xdut.vx1n)")
+FIRST_OUTPUTS = ("v(xdut.v1p)", "v(xdut.v1n)")
 COLUMNS = ("time", "v(dout)", "v(inp)", "v(inn)", "v(vdd)", "v(vrefp)",
-           "i(vsupply)", "i(vreference)") + CHOP_PHASES + SUM_NODES + STATE_NODES
+           "i(vsupply)", "i(vreference)") + CHOP_PHASES + SUM_NODES + STATE_NODES + VIRTUAL_GROUNDS \
+    + FIRST_OUTPUTS
+
+# The supply current of the first and last frame of the counted window must agree this closely,
+# or the modulator was still settling when counting began. The first integrator's output common
+# mode is held too, because its CMFB integral node slews for hundreds of periods while the
+# supply current has long settled.
+SUPPLY_DRIFT_LIMIT = 0.01
+COMMON_MODE_DRIFT_LIMIT = 0.01  # V
+
+COMPARATOR_CELL = "cells/comparator.spice"
+RESISTOR_FROM_V2 = "Xrap"
+RESISTOR_FROM_DAC = "Xrbp"
 
 # The DAC moves within about 0.9 ns of the falling edge at the slow corner. The summing node is
 # read just before that edge and again just before the next rising edge, with the change of v2
@@ -44,11 +60,38 @@ def read_setup(path):
     return setup
 
 
-def direct_step(time, summing, state, bits, falling, period):
+def summing_ratio(path=COMPARATOR_CELL):
+    """Share of v2 that reaches the comparator input, Rb/(Ra+Rb), from the drawn lengths.
+
+    Both resistors are rppd of one width, so the ratio of their lengths is the ratio of their values.
+    """
+    sizes = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if fields and fields[0] in (RESISTOR_FROM_V2, RESISTOR_FROM_DAC):
+                    values = dict(re.findall(r"\b([wl])=([\d.]+)u\b", line))
+                    if set(values) != {"w", "l"} or "rppd" not in fields:
+                        raise MeasureError(f"{path}: cannot read the size of {fields[0]}")
+                    sizes[fields[0]] = (float(values["w"]), float(values["l"]))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for name in (RESISTOR_FROM_V2, RESISTOR_FROM_DAC):
+        if name not in sizes:
+            raise MeasureError(f"{path} has no {name}")
+    (width_a, length_a), (width_b, length_b) = sizes[RESISTOR_FROM_V2], sizes[RESISTOR_FROM_DAC]
+    if width_a != width_b:
+        raise MeasureError(f"{path}: Ra and Rb differ in width, so their lengths give no ratio")
+    return length_b / (length_a + length_b)
+
+
+def direct_step(time, summing, state, bits, falling, period, ratio):
     """Mean step of the direct path across each DAC change, signed by the new bit.
 
     The direct path must pull the comparator input against the bit just fed back, so a
-    correct loop gives a negative figure. bits[j] is fed back from falling[j] on.
+    correct loop gives a negative figure. bits[j] is fed back from falling[j] on. The
+    comparator input carries ratio times the change of v2, which is taken out.
     """
     changed = np.flatnonzero(bits[1:] != bits[:-1]) + 1
     if changed.size == 0:
@@ -56,8 +99,31 @@ def direct_step(time, summing, state, bits, falling, period):
     before = falling[changed] - STEP_BEFORE
     after = falling[changed] + period / 2 - STEP_AFTER_MARGIN
     step = (sample(time, summing, after) - sample(time, summing, before)
-            - (sample(time, state, after) - sample(time, state, before)))
+            - ratio * (sample(time, state, after) - sample(time, state, before)))
     return float(np.mean(step * bits[changed]))
+
+
+def frame_means(time, values, edges):
+    """Means over the first and the last 26-period frame of the counted window."""
+    first, last = window_means(time, values, [edges[0], edges[-1 - FRAME_PERIODS]],
+                               [edges[FRAME_PERIODS], edges[-1]])
+    return float(first), float(last)
+
+
+def supply_drift(time, current, edges):
+    """(first frame - last frame) / last frame of the mean supply current in the counted window."""
+    first, last = frame_means(time, current, edges)
+    if not last > 0:
+        raise MeasureError(f"supply current of the last frame is {last * 1e3:.4g} mA")
+    return (first - last) / last
+
+
+def virtual_ground_levels(time, differential, bits, falling, period):
+    """Mean of vx1p - vx1n while the fed-back bit is +1 and while it is -1."""
+    means = window_means(time, differential, falling, falling + period)
+    if not (np.any(bits > 0) and np.any(bits < 0)):
+        raise MeasureError("the fed-back bit never takes both values, so vx1 has no step to read")
+    return float(np.mean(means[bits > 0])), float(np.mean(means[bits < 0]))
 
 
 def figures(folder):
@@ -79,14 +145,29 @@ def figures(folder):
     error, bit_mean, input_fs = density_error(bits, [mean_input])
 
     # sources deliver current out of their positive node, which ngspice reports as negative
+    drift = supply_drift(time, -table["i(vsupply)"], edges)
+    if abs(drift) > SUPPLY_DRIFT_LIMIT:
+        raise MeasureError(f"supply_drift_pct = {drift * 100:.3g}: the first and last counted frames "
+                           f"differ by more than {SUPPLY_DRIFT_LIMIT * 100:g} %, so the modulator "
+                           "had not settled when counting began")
+    first_cm, last_cm = frame_means(time, (table[FIRST_OUTPUTS[0]] + table[FIRST_OUTPUTS[1]]) / 2, edges)
+    if abs(first_cm - last_cm) > COMMON_MODE_DRIFT_LIMIT:
+        raise MeasureError(f"v1_cm_drift_mv = {(first_cm - last_cm) * 1e3:.3g}: the first integrator's "
+                           f"output common mode moved by more than {COMMON_MODE_DRIFT_LIMIT * 1e3:g} mV "
+                           "across the counted window, so it had not settled when counting began")
+
     power = average_power(time, [(table["v(vdd)"], -table["i(vsupply)"]),
                                  (table["v(vrefp)"], -table["i(vreference)"])], start, stop)
 
     summing = table["v(xdut.xcmp.cp)"] - table["v(xdut.xcmp.cn)"]
     state = table["v(xdut.v2p)"] - table["v(xdut.v2n)"]
-    step = direct_step(time, summing, state, bits, edges[:-1] + setup["tper"] / 2, setup["tper"])
+    falling = edges[:-1] + setup["tper"] / 2
+    step = direct_step(time, summing, state, bits, falling, setup["tper"], summing_ratio())
     if step >= 0:
         raise MeasureError(f"direct path pushes the comparator input with the bit ({step * 1e3:.1f} mV)")
+
+    virtual_ground = table[VIRTUAL_GROUNDS[0]] - table[VIRTUAL_GROUNDS[1]]
+    vx1_high, vx1_low = virtual_ground_levels(time, virtual_ground, bits, falling, setup["tper"])
 
     counts = edges_per_period(time, [table[name] for name in CHOP_PHASES], edges, vdd)
     return {
@@ -94,7 +175,13 @@ def figures(folder):
         "bit_mean": bit_mean,
         "input_fs": input_fs,
         "power_mw": power * 1e3,
+        "supply_drift_pct": drift * 100,
+        "v1_cm_mv": last_cm * 1e3,
+        "v1_cm_drift_mv": (first_cm - last_cm) * 1e3,
         "direct_step_mv": step * 1e3,
+        "vx1_bit_high_mv": vx1_high * 1e3,
+        "vx1_bit_low_mv": vx1_low * 1e3,
+        "vx1_dac_step_mv": (vx1_high - vx1_low) * 1e3,
         "v2_peak_mv": float(np.max(np.abs(state[inside]))) * 1e3,
         "chop_edges_min": worst(counts, largest=False),
         "chop_edges_max": worst(counts, largest=True),

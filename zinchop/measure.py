@@ -122,6 +122,26 @@ def average_power(time, pairs, start, stop):
     return float(np.trapezoid(total, grid) / (stop - start))
 
 
+def window_means(time, values, starts, stops):
+    """Time average of a piecewise-linear record over each [start, stop] window."""
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    stops = np.atleast_1d(np.asarray(stops, dtype=float))
+    if starts.size == 0 or starts.shape != stops.shape:
+        raise MeasureError("windows need as many starts as stops, and at least one")
+    if np.any(stops <= starts):
+        raise MeasureError("empty averaging window")
+    if starts.min() < time[0] or stops.max() > time[-1]:
+        raise MeasureError("averaging window leaves the record")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+
+    def integral(instants):
+        index = np.clip(np.searchsorted(time, instants, side="right") - 1, 0, time.size - 2)
+        inside = np.interp(instants, time, values)
+        return area[index] + (instants - time[index]) * (values[index] + inside) / 2
+
+    return (integral(stops) - integral(starts)) / (stops - starts)
+
+
 def worst(values, largest=True):
     """The worst of several figures: the largest, or the smallest."""
     values = [float(value) for value in values]
