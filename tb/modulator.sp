@@ -13,10 +13,11 @@
 .param tper = {1/208e6}
 .param tclk0 = 20n
 .param trst = 100n
-* Counting starts once OTA1's output common mode has settled. Its CMFB integral node slews for
-* about 460 periods after the supply ramp at ss, 1.08 V, -40 C, and dc_post fails the run if the
-* common mode or the supply current still drifts across the counted window.
-.param kcount = 468
+* Counting starts once the bias cell and OTA1's output common mode have settled. The slowest is
+* ss, 1.08 V, 85 C, where the supply current is within 1 % from about period 117 and v1's common
+* mode within 10 mV by period 100. dc_post fails the run if either still drifts across the
+* counted window.
+.param kcount = 130
 .param tstop = {tclk0 + (kcount + 208 + 1) * tper}
 
 * The slow corner (the only one below 1.1 V) runs at the top of the permitted input
