@@ -53,8 +53,8 @@ Xrzn zn o1n vss rppd w=2u l=3.28u b=0 $ 450 Ohm
 * These subtract from the Miller capacitance for the differential signal and add to it for
 * the common mode. The common-mode loop needs the extra capacitance because C1 couples v1
 * into the pair sources, and the tails' output conductance turns that into fold current.
-Xcxp outn o1p cap_cmim w=21.6u l=21.6u $ 0.7 pF
-Xcxn outp o1n cap_cmim w=21.6u l=21.6u $ 0.7 pF
+Xcxp outn o1p cap_cmim w=32.6u l=32.6u $ 1.6 pF, sets the common-mode margin of the drawn block at ff, 1.32 V, -40 C
+Xcxn outp o1n cap_cmim w=32.6u l=32.6u $ 1.6 pF
 
 * common-mode sense and reference
 * The sense resistors hang on sensep and sensen, which the integrator ties to v1 beyond the

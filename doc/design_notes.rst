@@ -57,6 +57,17 @@ OTA1 common mode not settled when counting began
    cmi rises with the CMFB diode, and the dc post fails a run whose v1 common mode moves by more
    than 10 mV across the counted window.
 
+Common mode still slow after that, 45 mV off at period 100 at ss, -40 C
+   Two things kept it slow. The class-AB bias corner (200 kOhm with 1.2 pF, near 0.5 MHz) sits
+   inside the common-mode loop, so every common-mode step of o1 left a load-current shift that
+   lasted about 50 periods; it is now 50 kOhm. Going to 25 kOhm cost 4 degrees of common-mode
+   margin, which shows that this path is part of the loop. The integral zero also sat close to
+   the 5 to 10 MHz crossover, so a smaller integral capacitor alone cut the margin to 39
+   degrees. The proportional CMFB sinks went from 1:1 to 4:1, which moves the crossover to about
+   19 MHz, the fold sinks gave back the same current so the integral device keeps its own, and
+   the integral capacitor went from 1.5 to 0.38 pF. The common mode is now within 10 mV by
+   period 100 at every corner and at ss, 1.08 V, 85 C.
+
 Cascodes in triode at the fast corner with the real bias
    The fold voltage was set by the bias current through Rcas, which the constant-gm bias moves
    by a factor near 1.7 over the corners. A narrow diode at the cascode length now sets the
@@ -78,6 +89,25 @@ A failed measure voided every figure of a loop1 run
    The sign-off command drops a whole run when a measure that other lines use fails. The
    sourcing limit in loop1 is now found with vector operations rather than a .meas that may
    fail.
+
+Wiring of the drawn block cost about 15 degrees of phase margin
+   The first extraction lost 15 degrees against the schematic at tt, -40 C, 1.08 V. Taking the
+   wiring capacitance off single nets showed where: the pair drains (4.6 degrees), the fold
+   nodes (3.6), the pair sources (1.9) and o1 with the class-AB nodes (1.8). Differential
+   partners were moved apart and inner trunks placed next to their pins, which cut the p-to-n
+   coupling from 33 to 45 fF down to about 3 fF. Even so the extracted block had 52 degrees at
+   ff, 1.32 V, 85 C, with its crossover at 456 MHz. A Miller nulling resistor of 450 Ohm in
+   place of 600 Ohm brings the crossover there to 322 MHz and the margin to 69.5 degrees (loop1 on
+   the extracted block, with OTA1 sizes of an intermediate step). 900 Ohm left 20 degrees, and
+   3 pF of Miller capacitance with 600 Ohm gave only 54.2.
+
+Drawn block: DRC and LVS
+   Magic's via types are cut-sized, so both metals are now painted 0.05 um round each via. The
+   generator's contact strips on the 0.3 um wide cascode diode broke M1.d and got a Metal1
+   extension upward only, because the first one broke M1.b against the gate bar. The 10 pF
+   capacitors exceed the largest MIM plate (MIM.g) and are drawn as two parallel halves. Magic
+   writes rppd without EXTBlock, which LVS needs over the whole resistor, so a short script adds
+   it to the GDS.
 
 Second integrator (OTA2 and int2) and comparator
 -------------------------------------------------

@@ -167,8 +167,16 @@ the bias cell) and dc runs at three crossings of the corners.
      - At ss, 1.08 V, 85 C the supply current reached only 0.835 of its final value at the first
        counted period, and the start-up bench loaded the bias with one small diode.
      - major
-     - COVER_L4
-     - COVER_L4B
+     - The start-up bench loads the bias cell with the whole modulator (both integrators, the
+       comparator, the DAC, the clock buffer, the chopper drivers and the generator). The slow
+       settling was OTA1's integral CMFB path, not the bias cell: v1's common mode took 130 to
+       470 periods to settle, and the supply current alone did not show it at tt. A faster
+       integral path (a stronger proportional path, a smaller integral capacitor, a faster
+       class-AB bias corner) settles it within 10 mV by period 100. The warm-up is 130 periods,
+       from the bias cell's settling at ss, 1.08 V, 85 C.
+     - The startup row with the whole modulator as load; the dc post fails a run whose supply
+       current differs by more than 1 % between the first and last counted frames, or whose v1
+       common mode moves by more than 10 mV across the window.
    * - L5
      - loop1 and noise1 read device internals and a node inside the C1 capacitor model, so they
        could not run on the extracted first integrator.
@@ -201,10 +209,12 @@ the bias cell) and dc runs at three crossings of the corners.
    * - L9
      - The direct-path step was read with about 5 % of the v2 change left in.
      - minor
-     - COVER_L9
+     - The subtraction is weighted by Rb/(Ra+Rb) = 0.948, read from the drawn lengths of the
+       summing resistors in the comparator's netlist.
      - ``tests/test_dc_post.py`` and the dc bench.
    * - L10
      - The chopper driver wrote one flip-flop and its drivers out three times.
      - minor
-     - COVER_L10
+     - One flip-flop and its drivers in ``cells/chopff.spice``, instantiated for each path in
+       ``cells/chopdrv.spice`` behind one shared local clock.
      - The dc bench, which counts the chopping edges of every counted period.
