@@ -203,3 +203,16 @@ Supply current hid an unsettled common mode
    At tt the supply current was flat to 0.1 % across the counted window while v1's common mode
    moved by 385 mV, so a settling check on the supply current alone was not enough. The dc post
    checks both.
+
+Supply current still rising across the counted window (open)
+   With OTA1's common mode settled by period 100, the dc post's settling check now finds the
+   supply current still rising across the counted window, which starts at period 130: by 2.3 to
+   2.6 % at tt and 6 to 8 % at ss, 1.08 V, -40 C (first against last 26-period frame, whole
+   modulator on the schematic). At tt it climbs from 2.85 mA at period 110 to 2.94 mA at period
+   194 and is flat after that. At the slow corner it climbs from 1.53 mA at period 130 to
+   1.63 mA at period 312. The fast corner is within 0.5 %. The start-up row, which asks for
+   every bias current within 5 %, passes at 0.45 us, so the bias cell has a slow tail below 5 %
+   that the row does not see. Either a faster bias tail or a longer warm-up is needed, and
+   neither is in place yet, so the dc runs at tt, slow and ss, 85 C, and at fast +0.5 FS, have
+   no figure.
+

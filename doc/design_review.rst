@@ -172,8 +172,10 @@ the bias cell) and dc runs at three crossings of the corners.
        settling was OTA1's integral CMFB path, not the bias cell: v1's common mode took 130 to
        470 periods to settle, and the supply current alone did not show it at tt. A faster
        integral path (a stronger proportional path, a smaller integral capacitor, a faster
-       class-AB bias corner) settles it within 10 mV by period 100. The warm-up is 130 periods,
-       from the bias cell's settling at ss, 1.08 V, 85 C.
+       class-AB bias corner) settles it within 10 mV by period 100. The warm-up is 130 periods.
+       Still open: the bias cell's current keeps rising below the 5 % band (2.5 % at tt and 7 %
+       at ss, -40 C across the counted window), so the dc post refuses the runs at those corners
+       and the dc rows there stay in ``signoff/pending``.
      - The startup row with the whole modulator as load; the dc post fails a run whose supply
        current differs by more than 1 % between the first and last counted frames, or whose v1
        common mode moves by more than 10 mV across the window.

@@ -29,44 +29,68 @@ node, so the direct path pulls the comparator input against the bit just fed bac
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated junction areas and wire
-loads), simulated with ngspice 45. The rows come from `signoff run signoff/zinchop.toml` as
-`.ci/run` makes it on a clean clone, and each cell is the worst value at that corner over the
-row's supplies, temperatures and inputs. The power at the slow and fast corners, which no row
-judges, comes from `signoff sim signoff/zinchop.toml dc --corner slow` (and `fast`). Nothing is
-drawn or extracted yet, and the Python model is not built yet, so no figure comes from either.
+The rows of `signoff/zinchop.toml` are judged on schematic transistors (junction areas on every
+device, estimated wire loads on every block but the first integrator, whose schematic carries
+none because its extraction replaces them), simulated with ngspice 45. The first integrator is drawn in Magic, and
+`signoff/int1.toml` judges pm_ota1 on its capacitance-only extraction, with DRC and LVS. Each
+cell below is the worst value at that corner over the row's supplies, temperatures and inputs,
+from `.ci/run` on a clean clone. No figure comes from the Python model, which is not built yet.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| density_tt, density (FS) | 0.03 max | 0.0131 | 0.0040 | 0.0029 | dc, worst of -0.5, 0 and +0.5 FS, schematic |
-| density_mismatch (FS) | 0.03 max | 0.0132 | | | dc at tt, 4 fixed-seed mismatch samples at -0.5 and +0.5 FS, schematic |
-| power (mW) | 5 max | 2.96 | 1.68 | 4.83 | dc at 0 FS, schematic (the row holds at tt only) |
-| pm_ota1 (deg) | 55 min | 70.3 | 71.5 | 66.0 | loop1, worst of vdd 1.08/1.32 V, -40/85 C and input common mode 0.175/0.225 V, schematic |
-| pm_cm1 (deg) | 45 min | 68.1 | 65.3 | 70.4 | loop1, as above, schematic |
-| pm_ota2 (deg) | 55 min | 70.8 | 74.6 | 66.7 | loop2, worst of vdd and temperature, schematic |
-| pm_cm2 (deg) | 45 min | 54.7 | 59.3 | 49.0 | loop2, as above, schematic |
-| startup (us) | 2 max | 0.325 | 0.44 | 0.26 | startup, worst of ramp 0.1/10 us and -40/85 C, schematic |
+| density_tt, density (FS) | 0.03 max | no figure | no figure | 0.0029 at -0.5 and 0 FS, no figure at +0.5 FS | dc, schematic; the dc post refused the other runs because the supply current still rose by 1.1 to 7.9 % across the counted window (listed in `signoff/pending`) |
+| density_mismatch (FS) | 0.03 max | no figure | | | dc at tt, 4 fixed-seed mismatch samples at -0.5 and +0.5 FS, schematic; refused as above |
+| density_slow_hot (FS) | 0.03 max | | no figure | | dc at ss, 1.08 V, 85 C, -0.5 and +0.5 FS, schematic (the project's own row); refused for a supply drift of 8.4 to 8.6 % |
+| power (mW) | 5 max | no figure | | 4.74 | dc at 0 FS, schematic; the tt run was refused as above, and the fast figure is judged by no row |
+| pm_ota1 (deg) | 55 min | 65.8 | 68.3 | 63.0 | loop1 on the extracted first integrator (`signoff/int1.toml`), worst of vdd 1.08/1.32 V, -40/85 C and input common mode 0.125/0.175/0.225 V |
+| pm_ota1 (deg) | 55 min | 73.4 | 75.8 | 70.5 | loop1 on the schematic (`signoff/zinchop.toml`), as above |
+| pm_cm1 (deg) | 45 min | 54.5 | 56.5 | 52.0 | loop1, schematic; the extracted block gives 49.7, 51.9 and 47.0, which no row judges there |
+| pm_ota2 (deg) | 55 min | 69.5 | 72.0 | 67.0 | loop2, worst of vdd and temperature, schematic |
+| pm_cm2 (deg) | 45 min | 55.4 | 60.3 | 50.3 | loop2, as above, schematic |
+| startup (us) | 2 max | 0.325 | 0.45 | 0.265 | startup with the whole modulator as load, worst of ramp 0.1/10 us and -40/85 C, schematic |
+| noise_int1 (nV/rtHz) | 20 max | 16.26 | 17.31 | 15.38 | noise1 at 85 C, static estimate with the choppers held, schematic |
 | sndr, fold, agree, gen and flow rows | | | | | not built yet, listed in `signoff/pending` |
-| noise_int1 (nV/rtHz) | 20 max | 16.38 | 17.22 | 15.71 | noise1 at 85 C, static estimate with the choppers held, schematic |
 
-The dc runs were made with `signoff sim signoff/zinchop.toml dc --corner CORNER` (the slow corner at
-0.225 V input common mode, the others at 0.175 V). In every one of them, mismatch samples
-included, each of the 208 counted periods held exactly one chopping edge at the chopper driver
-outputs, and the direct path stepped the comparator input by -82 to -84 mV against each new bit.
+`signoff/int1.toml` also passes DRC (the kit's KLayout deck), LVS and its planted fault (one
+output-chopper connection of path B swapped in the layout script, which LVS catches).
 
-![v2, comparator input and DOUT at +0.5 FS](doc/dc_tt_plus_half_fs.png)
+In every dc run whose post completed, each of the 208 counted periods held exactly one chopping
+edge at the chopper driver outputs. The dc post refuses a run whose supply current differs by more than 1 % between
+the first and last counted frames, or whose OTA1 output common mode moves by more than 10 mV
+across the window.
 
-The plot shows the first 52 counted periods of the tt dc run at +0.5 FS (schematic). It was made
-by `tools/plot_dc.py` (which needs matplotlib) from that run's record. The direct path shows as
-the step of the comparator input (cp - cn) just after each falling clock edge where DOUT changes.
+![v2, comparator input and DOUT at -0.5 FS, fast corner](doc/dc_fast_minus_half_fs.png)
 
-The CPU time of one typical-corner dc run is about 9.1 CPU-minutes (three runs in parallel took
-27.3 CPU-minutes in `signoff sim ... dc --corner tt --samples 0` on this machine), against a budget
-of 5. The run is 1.41 us of simulated time at about 45 time points per nanosecond, and each time
-point costs about 9 ms, nearly all of it in the evaluation of 253 PSP transistors. The chopping
-generator in d_cosim adds time points (about 55 % more than with the chopping held) but little
-cost per point. The warm-up of 80 periods covers the bias start-up at the slow corner and cannot
-shrink much.
+The plot shows the first 52 counted periods of the fast-corner dc run at -0.5 FS (schematic,
+from the CI run of the table). It was made by `tools/plot_dc.py` (which needs matplotlib) from
+that run's record. The direct path shows as the step of the comparator input (cp - cn) just
+after each falling clock edge where DOUT changes.
+
+The first integrator is 272 um by 414 um. The three paths sit in common centroid
+(A B C C B A, with dummies) on the tail, pair and chopper rows, the fold sinks are interleaved,
+and the two sides' input and DAC resistors alternate. The picture was made by `make layout-plot`.
+
+![first integrator layout](doc/int1_layout.png)
+
+The crossings of the specification's ranges that no locked corner names (ss at 1.08 V and 85 C,
+ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives, and
+the input common mode at 0.125 V and 0.225 V) are run by `make crossed`, which writes
+[doc/crossed_corners.rst](doc/crossed_corners.rst). The density at ss, 1.08 V, 85 C, where the
+first landing lost its gain, is a row of the project's own (density_slow_hot).
+
+### Run cost
+
+One typical-corner dc run (339 periods, of which 130 are warm-up) took 575 to 618 s by
+ngspice's rusage in the CI run that made the table above, one thread each with eight runs sharing
+8 cores. That is above the plan's 5 CPU-minutes. `set xtrtol=3` (the d_cosim generator makes
+ngspice cut trtol to 1, which doubles the time points at every clock edge) and a 100 ps maximum
+step cut the Newton iterations of a tt run from about 269,000 to 186,000 at the old 80-period
+warm-up, without moving any density figure by more than one bit at tt, slow and fast. The
+warm-up then grew to 130 periods for OTA1's common mode. Nearly all of the time goes into the
+evaluation of the 253 PSP transistors. On the extracted first integrator a dc run costs about
+three times as much (538 MOS instances where the schematic has 62), so `signoff/zinchop.toml`
+keeps int1 schematic and the dc rows are not yet judged on the extraction. `.ci/run` ends by
+printing its CPU time (bash `times`). CI_CPU
 
 ## Running it
 
@@ -84,17 +108,22 @@ corner) are
 
     make test
 
+`make layout` draws the first integrator with Magic into `build/layout/int1.gds` (the build does
+it too), and `make crossed` runs the crossings described above.
+
 `.ci/run` installs what it needs, builds everything from source, runs the tests and then
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, which lists every
-row not met yet and every part not built yet.
+`signoff run` on every configuration in `signoff/`, prints `signoff/pending`, which lists every
+row not met yet and every part not built yet, and ends with the CPU time of the whole run.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `cells/` | one block per file as a hand-written SPICE subcircuit, and the top level `zinchop.spice` |
+| `layout/` | the Magic script that draws the first integrator from its schematic, and its helpers |
 | `rtl/chopgen.sv` | the chopping-sequence generator, run in ngspice through d_cosim |
-| `tb/` | the ngspice benches |
+| `tb/` | the ngspice benches, and `crossed.toml` with the corners that only `make crossed` runs |
+| `tools/` | the crossing runner and the dc plot |
 | `zinchop/` | Python code that turns simulator output into figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, the crossings report and the layout picture |
