@@ -91,7 +91,7 @@ evaluation of the 253 PSP transistors. On the extracted first integrator a dc ru
 three times as much (538 MOS instances where the schematic has 62), so `signoff/zinchop.toml`
 keeps int1 schematic and the dc rows are not yet judged on the extraction. `.ci/run` ends by
 printing its CPU time (bash `times`). The CI run of the table took 244 CPU-minutes (242.7
-user and 1.6 system) in about 70 minutes on 8 cores, which is over the 200 CPU-minutes that a
+user and 1.6 system) in about 41 minutes on 8 cores (with other runs beside it), which is over the 200 CPU-minutes that a
 2-core machine can carry inside CI's 120 minutes.
 
 ## Running it
