@@ -98,8 +98,7 @@ user and 1.6 system) in about 41 minutes on 8 cores (with other runs beside it),
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and in
 CI, together with ngspice 45, Icarus Verilog, Magic, netgen, KLayout and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a run
-whose last line reads SIGNOFF PASS is signed off.
+`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 On a fresh machine, the main job (the typical-corner dc run, printing the bit density for
 -0.5, 0 and +0.5 FS) is
