@@ -1,4 +1,4 @@
-* Zinchop bias: constant-gm reference, 10 uA sinks and the 3/8 VDD common-mode ladder
+* Zinchop bias: constant-gm reference, 20 uA and 10 uA sinks and the 3/8 VDD common-mode ladder
 .subckt bias vdd vss ib1 ib2 vcm
 
 * constant-gm core
@@ -22,7 +22,7 @@ XMsense sense vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMstartup vbp sense vbn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output sinks, copies of Mn1
-XMo1 ib1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo1 ib1 vbn vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; two copies, 20 uA for OTA1's heavily loaded bias line
 XMo2 ib2 vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * common-mode ladder, eight equal segments, vcm three up from vss

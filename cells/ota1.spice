@@ -7,7 +7,9 @@ Xpb inp inn foldp foldn chb chbb ib vdd vss ota1_path
 Xpc inp inn foldp foldn chc chcb ib vdd vss ota1_path
 
 * bias diode, the ib pin sinks the bias cell's current from it
-Xpbias ib ib vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ unit for every PMOS mirror
+* Two units at 20 uA. The ib line carries about 6 pF of mirror gates, and from 10 uA it settled
+* with a tail of about 40 periods after power-up.
+Xpbias ib ib vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 um fingers, the unit of every PMOS mirror
 
 * sink reference
 * A cascode replica puts the reference drain at the fold voltage, so the sinks copy it exactly.
@@ -40,8 +42,8 @@ Xl2p outp gabp vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 as=24.5p ad=24.5p ps=139
 Xl2n outn gabn vdd vdd sg13_lv_pmos w=125u l=0.5u ng=25 as=24.5p ad=24.5p ps=139.8u pd=139.8u $ as Xl2p
 Xcabp o1p gabp cap_cmim w=28.3u l=28.3u $ 1.2 pF, about twice the load gate
 Xcabn o1n gabn cap_cmim w=28.3u l=28.3u $ as Xcabp
-Xrabp gabp ib vss rppd w=0.5u l=96.4u b=0 $ 50 kOhm, corner near 2.5 MHz, so that the shift of the load current after a common-mode step dies in a few periods
-Xrabn gabn ib vss rppd w=0.5u l=96.4u b=0 $ as Xrabp
+Xrabp gabp ib vss rppd w=0.5u l=24.3u b=0 $ 12.5 kOhm, corner near 10 MHz, so that the load current settles within about 15 periods of power-up
+Xrabn gabn ib vss rppd w=0.5u l=24.3u b=0 $ as Xrabp
 
 * Miller compensation
 Xccp outp zp cap_cmim w=40.8u l=40.8u $ 2.5 pF

@@ -204,15 +204,18 @@ Supply current hid an unsettled common mode
    moved by 385 mV, so a settling check on the supply current alone was not enough. The dc post
    checks both.
 
-Supply current still rising across the counted window (open)
-   With OTA1's common mode settled by period 100, the dc post's settling check now finds the
-   supply current still rising across the counted window, which starts at period 130: by 2.3 to
-   2.6 % at tt and 6 to 8 % at ss, 1.08 V, -40 C (first against last 26-period frame, whole
-   modulator on the schematic). At tt it climbs from 2.85 mA at period 110 to 2.94 mA at period
-   194 and is flat after that. At the slow corner it climbs from 1.53 mA at period 130 to
-   1.63 mA at period 312. The fast corner is within 0.5 %. The start-up row, which asks for
-   every bias current within 5 %, passes at 0.45 us, so the bias cell has a slow tail below 5 %
-   that the row does not see. Either a faster bias tail or a longer warm-up is needed, and
-   neither is in place yet, so the dc runs at tt, slow and ss, 85 C, and at fast +0.5 FS, have
-   no figure.
+Supply current still rising across the counted window
+   With OTA1's common mode settled by period 100, the dc post's settling check found the supply
+   current still rising across the counted window: by 2.3 to 2.6 % at tt and 6 to 8 % at ss,
+   1.08 V, -40 C. We first blamed the bias cell, because the start-up row (5 % band) passed.
+   A diagnostic dc run with a current probe in each block's supply showed otherwise: the bias
+   cell, the second integrator and the comparator are flat from about period 80, and the whole
+   tail is OTA1's. Its ib line carries about 6 pF of mirror gates and reaches the class-AB load
+   gates through Rab, fed by 10 uA, so it settled with a tail of about 40 periods at tt (ratio
+   0.53 per 26-period frame). Rab went from 50 to 12.5 kOhm and OTA1's reference from 10 to
+   20 uA (the bias cell's ib1 sink and OTA1's diode are both two units now). In the same
+   diagnostic run OTA1's supply current is then within 0.5 % from period 104 at tt and within
+   0.3 % from period 156 at ss, 1.08 V, -40 C. The warm-up is 120 periods, or 170 at a 1.08 V
+   supply. The pm_ota1 and pm_cm1 figures on the drawn block rose by about 1.5 degrees with the
+   smaller Rab (fast corner, 64.7 and 48.6 degrees).
 

@@ -172,10 +172,11 @@ the bias cell) and dc runs at three crossings of the corners.
        settling was OTA1's integral CMFB path, not the bias cell: v1's common mode took 130 to
        470 periods to settle, and the supply current alone did not show it at tt. A faster
        integral path (a stronger proportional path, a smaller integral capacitor, a faster
-       class-AB bias corner) settles it within 10 mV by period 100. The warm-up is 130 periods.
-       Still open: the bias cell's current keeps rising below the 5 % band (2.5 % at tt and 7 %
-       at ss, -40 C across the counted window), so the dc post refuses the runs at those corners
-       and the dc rows there stay in ``signoff/pending``.
+       class-AB bias corner) settles it within 10 mV by period 100. The supply current then
+       still rose by 2.5 % at tt and 7 % at ss, -40 C across the window. A run with a probe in
+       each block's supply showed that this tail was OTA1's bias line, not the bias cell:
+       Rab went from 50 to 12.5 kOhm and OTA1's reference from 10 to 20 uA, and the warm-up is
+       120 periods, or 170 at a 1.08 V supply.
      - The startup row with the whole modulator as load; the dc post fails a run whose supply
        current differs by more than 1 % between the first and last counted frames, or whose v1
        common mode moves by more than 10 mV across the window.

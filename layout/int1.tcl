@@ -81,11 +81,16 @@ proc mos_piece {path part parts} {
                 l [um $params l] nf $share d $d g $g s $s b $b]
 }
 
-proc res_piece {path} {
-    global devices res_segment_max
+# the schematic's parameters and first two nets of one device
+proc two_terminal {path} {
+    global devices
     set device [dict get $devices $path]
-    set params [dict get $device params]
-    lassign [dict get $device nets] a b
+    return [list [dict get $device params] {*}[lrange [dict get $device nets] 0 1]]
+}
+
+proc res_piece {path} {
+    global res_segment_max
+    lassign [two_terminal $path] params a b
     set length [um $params l]
     set segments [expr {int(ceil($length / $res_segment_max))}]
     return [dict create kind res model rppd path $path w [um $params w] \
@@ -93,10 +98,8 @@ proc res_piece {path} {
 }
 
 proc cap_pieces {path} {
-    global devices cap_area_max
-    set device [dict get $devices $path]
-    set params [dict get $device params]
-    lassign [dict get $device nets] top bottom
+    global cap_area_max
+    lassign [two_terminal $path] params top bottom
     set w [um $params w]
     set l [um $params l]
     set units [expr {int(ceil($w * $l / $cap_area_max))}]

@@ -30,8 +30,8 @@ Xr2n v1n vx2 0 rppd w=1u l=64u b=0
 .param vicm = 0.175
 Vicm icm 0 {vicm}
 Vdiff diff 0 dc 0 ac 1
-Einp inps icm vol='0.5*v(srv) + 0.5*v(diff)'
-Einn inns icm vol='-0.5*v(srv) - 0.5*v(diff)'
+Einp inps icm vol='0.5*(v(srv) + v(srvf) + v(hold)) + 0.5*v(diff)'
+Einn inns icm vol='-0.5*(v(srv) + v(srvf) + v(hold)) - 0.5*v(diff)'
 Rsp inps inp 25
 Rsn inns inn 25
 
@@ -40,11 +40,19 @@ Gsrv 0 srv v1p v1n 1
 Rsrv srv 0 1e6 noisy=0
 Csrv srv 0 1e3
 
+* power-up servo, as in loop1: balances v1 in the transient that finds the operating point,
+* then off, with Vhold keeping the input offset it found
+Gfast 0 srvf v1p v1n 1e-3
+Rfast srvf 0 1e9 noisy=0
+Rzero srvf srvz 100 noisy=0
+Cfast srvz 0 5n
+Vhold hold 0 0
+
 Vv2 v2 0 0.45
 
 Xdut inp inn d1p d1n v2 v2 v1p v1n v1p v1n vx1p vx1n 0 vdd 0 vdd 0 vdd ib1 vcm vdd 0 int1
 
-* starting guess at the pins, which spares the operating point its source stepping at ff
+* starting guess at the pins for the Newton solve after power-up
 .nodeset v(v1p)={0.375*vdd} v(v1n)={0.375*vdd} v(vx1p)=0.25 v(vx1n)=0.25
 
 .control
@@ -54,9 +62,35 @@ set worst_sat = 1000
 set worst_name = none
 set cgate_max = 0
 
-foreach tag 125 175 225
+* 0.175 V last, so that its held servo serves the noise run below
+foreach tag 125 225 175
   alter @vicm[dc] = 0.$tag
+
+  * power-up, then the same point by Newton and gmin stepping with the servo held
+  alter @gfast[gain] = 1e-3
+  alter @vhold[dc] = 0
+  optran 0 0 0 10n 10u 0
   op
+  set powerup = $curplot
+  let pu_v1p = v(v1p)
+  let pu_v1n = v(v1n)
+  let pu_hold = v(srv) + v(srvf)
+  alter @gfast[gain] = 0
+  alter @vhold[dc] = $&pu_hold
+  optran 1 1 1 10n 10u 0
+  op
+  strcmp fresh $curplot $powerup
+  if $fresh = 0
+    echo warning: at input common mode 0.$tag V the DC solve after power-up did not converge
+  end
+  let drift_p = abs(v(v1p) - {$powerup}.pu_v1p)
+  let drift_n = abs(v(v1n) - {$powerup}.pu_v1n)
+  let drift_mv = 500*(drift_p + drift_n + abs(drift_p - drift_n))
+  let out_cm_err_mv = 500*(v(v1p) + v(v1n)) - 1000*v(vcm)
+  echo out_cm_err_mv_cm{$tag} = $&out_cm_err_mv
+  if drift_mv > 1
+    echo warning: at input common mode 0.$tag V the DC solve lands $&drift_mv mV away from the power-up state
+  end
 
   * saturation margins |vds| - |vdsat| in mV
   foreach dev xpa.xmp xpa.xmn xpa.xtail xpb.xmp xpb.xmn xpb.xtail xpc.xmp xpc.xmn xpc.xtail xtpp xtpn xl2p xl2n xpbias xpsink xpcas xpcr xpcm xpci xpcx

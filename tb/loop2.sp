@@ -11,7 +11,7 @@ Rreference vrefs vrefp 10
 
 * bias cell, ib1 into the bias diode of OTA1
 Xbias vdd 0 ib1 ib vcm bias
-Xib1 ib1 ib1 vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xib1 ib1 ib1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * first integrator outputs
 * A DC-only servo trims v1 so that the integrator outputs stay near balance with DAC2 held at one state.
@@ -71,6 +71,13 @@ let v2_cm_err_mv = v2_cm_mv - vcm_mv
 let vx2_cm_mv = 500*(v(xint.vx2p) + v(xint.vx2n))
 print sat_mv_pair_p sat_mv_pair_n sat_mv_tail sat_mv_cmfb_pair_p sat_mv_cmfb_pair_n sat_mv_cmfb_tail sat_margin_min_mv
 print supply_ua v2_cm_mv vcm_mv v2_cm_err_mv vx2_cm_mv
+
+* A railed operating point (ngspice falls back to a transient op when stepping fails) would
+* still give phase margins, so the run stops without figures there.
+if abs(v2_cm_err_mv) > 100
+  echo operating point refused: the output common mode is $&v2_cm_err_mv mV from vcm, more than 100 mV
+  quit
+end
 
 * differential loop, voltage injection
 alter @vprp[acmag] = 1

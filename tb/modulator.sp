@@ -13,11 +13,11 @@
 .param tper = {1/208e6}
 .param tclk0 = 20n
 .param trst = 100n
-* Counting starts once the bias cell and OTA1's output common mode have settled. The slowest is
-* ss, 1.08 V, 85 C, where the supply current is within 1 % from about period 117 and v1's common
-* mode within 10 mV by period 100. dc_post fails the run if either still drifts across the
-* counted window.
-.param kcount = 130
+* Counting starts once the supply current and OTA1's output common mode have settled. The bias
+* core starts more slowly at a 1.08 V supply: at ss, 1.08 V the supply current is
+* within 0.2 % of its final value from period 156, and at tt from period 130. dc_post fails the
+* run if either still drifts across the counted window.
+.param kcount = {vdd < 1.1 ? 170 : 120}
 .param tstop = {tclk0 + (kcount + 208 + 1) * tper}
 
 * The slow corner (the only one below 1.1 V) runs at the top of the permitted input
