@@ -109,6 +109,15 @@ Drawn block: DRC and LVS
    writes rppd without EXTBlock, which LVS needs over the whole resistor, so a short script adds
    it to the GDS.
 
+Extracted block three times as costly as its schematic
+   Magic writes each finger of a multi-finger device as a transistor of its own, so the
+   extraction held 538 transistors where the schematic has 62, and a dc run on it had not ended
+   after 13.5 CPU-minutes. ``tools/merge_fingers.py`` writes the fingers of each device as one
+   instance with m, keeping the mean drain and source areas and every wiring capacitance. Writing
+   them as one device with ng instead gave 3 degrees more phase margin, because the kit's model
+   divides its outer fringe capacitance by ng, so m is the form that simulates the same circuit.
+   With m, loop1 gives the same figures to every printed digit on both netlists.
+
 Second integrator (OTA2 and int2) and comparator
 -------------------------------------------------
 
@@ -193,6 +202,25 @@ Twice the time points at every clock edge
    doubles the time points at each clock edge. ``set xtrtol=3`` takes back most of that. With 7
    the slow corner stopped with "timestep too small" while OTA1's output common mode came up.
    Both settings gave the same bit density at tt, slow and fast within one bit.
+
+Trapezoidal integration in the dc bench stopped the generator
+   To bring the dc run cost down we tried trapezoidal integration with xtrtol=5 in place of gear
+   with 3. It took about 95 time points a period instead of 140 and cut the Newton iterations of
+   a tt run from 210,000 to 131,000, and in full runs at tt, slow, fast and ss, 1.08 V, 85 C on the
+   design before the bias-line change the count of ones moved by one bit in one case. On the
+   final design all three dc runs at ss, 1.08 V, 85 C then stopped with "time reversal in Icarus
+   Shim VPI": the analog solver stepped back behind a time the generator had already reached. The
+   dc bench keeps gear with xtrtol=3, which has not stopped in any run.
+
+A railed operating point read as a phase margin
+   At tt, -40 C, 1.08 V and 0.225 V input common mode, loop1 on the merged extraction printed
+   92.8 degrees from an operating point with v1 railed (output common mode 127 mV off). Gmin and
+   source stepping had failed, and ngspice's silent fallback, a transient operating point, cannot
+   move the 1000 F servo capacitor. It was not an equilibrium of the circuit: a transient from a
+   supply ramp settles to the normal state. loop1, noise1 and int1_op now take the state after a
+   power-up transient, with a faster servo path that is held afterwards, and refuse an operating
+   point that moved more than 1 mV from it or whose output common mode is more than 50 mV from
+   vcm. loop2 refuses one whose output common mode is more than 100 mV off.
 
 Start-up bench stopped at 0.69 V of supply
    With the whole modulator as the bias cell's load, the comparator's SR latch resolves near

@@ -55,7 +55,8 @@ Cdout dout 0 50f
 
 * The d_cosim generator makes ngspice cut trtol from 7 to 1, which doubles the time points at
 * every clock edge. xtrtol=3 takes back most of that. With 7 the slow corner ends in "timestep
-* too small" when OTA1's output common mode comes up.
+* too small" when OTA1's output common mode comes up, and trapezoidal integration makes the
+* Icarus shim stop on a time reversal at ss, 1.08 V, 85 C.
 .option method=gear klu
 .tran 20p {tstop} 0 100p
 

@@ -81,7 +81,8 @@ let last2 = time[vecmax(out2 * index)]
 * checks, preset so that a failed let cannot pass as a result
 let started = -1
 let steady = -1
-let started = (fin1 gt 3u) * (fin2 gt 3u) * (fin1 lt 30u) * (fin2 lt 30u)
+* ib1 is two units, ib2 one
+let started = (fin1 gt 6u) * (fin2 gt 3u) * (fin1 lt 60u) * (fin2 lt 30u)
 let steady = (abs(prev1 - fin1) lt 0.01 * fin1) * (abs(prev2 - fin2) lt 0.01 * fin2)
 let computed = (started gt -0.5) * (steady gt -0.5)
 let good = started * steady

@@ -29,12 +29,15 @@ node, so the direct path pulls the comparator input against the bit just fed bac
 
 ## Results
 
-The rows of `signoff/zinchop.toml` are judged on schematic transistors (junction areas on every
-device, estimated wire loads on every block but the first integrator, whose schematic carries
-none because its extraction replaces them), simulated with ngspice 45. The first integrator is drawn in Magic, and
-`signoff/int1.toml` judges pm_ota1 on its capacitance-only extraction, with DRC and LVS. Each
-cell below is the worst value at that corner over the row's supplies, temperatures and inputs,
-from `.ci/run` on a clean clone. No figure comes from the Python model, which is not built yet.
+The rows of `signoff/zinchop.toml` are judged on the whole modulator in transistors, simulated
+with ngspice 45. The first integrator is the drawn block: Magic's capacitance-only extraction,
+in which `tools/merge_fingers.py` writes the parallel fingers of each device as one instance with
+a multiplier (539 transistors become 62, and every wiring capacitance stays). Every other block
+is its schematic, with junction areas on every device and estimated wire loads. `signoff/int1.toml`
+judges DRC, LVS and pm_ota1 on the same extraction. The merge changes no figure: loop1 at tt gave
+67.68 degrees on both the merged and the unmerged netlist. Each cell below is the worst value at
+that corner over the row's supplies, temperatures and inputs, from `.ci/run` on a clean clone.
+No figure comes from the Python model, which is not built yet.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -122,10 +125,10 @@ row not met yet and every part not built yet, and ends with the CPU time of the 
 | path | contents |
 |---|---|
 | `cells/` | one block per file as a hand-written SPICE subcircuit, and the top level `zinchop.spice` |
-| `layout/` | the Magic script that draws the first integrator from its schematic, and its helpers |
+| `layout/` | the Magic script that draws the first integrator from its schematic, its helpers, and `extract.toml`, which names the drawn block for `signoff extract` |
 | `rtl/chopgen.sv` | the chopping-sequence generator, run in ngspice through d_cosim |
 | `tb/` | the ngspice benches, and `crossed.toml` with the corners that only `make crossed` runs |
-| `tools/` | the crossing runner and the dc plot |
+| `tools/` | the crossing runner, the dc plot and the finger merge of the extracted first integrator |
 | `zinchop/` | Python code that turns simulator output into figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, design notes, the crossings report and the layout picture |
