@@ -227,6 +227,12 @@ Start-up bench stopped at 0.69 V of supply
    0.69 V of a 10 us ramp at ss, -40 C, and a 5 ns maximum step failed there. The deck now takes a
    2 ns maximum step.
 
+Start-up row missed at ff, 1.08 V, 85 C after the reference doubled
+   The crossing run printed 12 us, the bench's bound for a bias that never started. The bias had
+   started within 0.5 us: ib1 settled at 30.2 uA, just above the 30 uA top of the band in which
+   the bench counts a current as started, which was set for 10 uA outputs. The band is now 6 to
+   60 uA for ib1 and 3 to 30 uA for ib2.
+
 Supply current hid an unsettled common mode
    At tt the supply current was flat to 0.1 % across the counted window while v1's common mode
    moved by 385 mV, so a settling check on the supply current alone was not enough. The dc post

@@ -62,6 +62,23 @@ def test_exit_code_row():
     assert crossed.exit_row("signoff sim ...\n")[5] is False
 
 
+def test_exit_code_of_pending_rows():
+    pending = {"agree"}
+    log = ("row density, met on the schematic: 0.003 FS\n"
+           "row agree, not measured: 3 of 3 runs gave no value\n"
+           "crossed: signoff sim exit code 1\n")
+    assert crossed.exit_row(log, pending)[5] is True
+    missed = log.replace("row density, met", "row density, missed")
+    assert crossed.exit_row(missed, pending)[5] is False
+    voided = log.replace("row density, met on the schematic: 0.003 FS", "row density, not measured: 1 of 3")
+    assert crossed.exit_row(voided, pending)[5] is False
+    assert crossed.exit_row(log, set())[5] is False
+
+
+def test_pending_rows_of_the_project():
+    assert "agree" in crossed.pending_rows()
+
+
 def test_report_from_logs(tmp_path):
     out = tmp_path / "out"
     for run, value in (("slow_dc_fs_-0.5", "0.012"), ("slow_dc_fs_0.0", "0.0"), ("slow_dc_fs_0.5", "0.045")):

@@ -128,18 +128,46 @@ def simulate(config, out, jobs, crossing):
     return name, done.returncode
 
 
-def exit_row(log_text):
-    """A run that signoff voided (an ngspice error, a failed post) shows only in its exit code."""
+ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed|not measured)\b", re.M)
+PENDING = "signoff/pending"
+
+
+def pending_rows(path=PENDING):
+    """Names of the rows of the whole-modulator configuration that signoff/pending lists."""
+    names = set()
+    with open(path) as handle:
+        for line in handle:
+            key = line.split(maxsplit=1)[0] if line.strip() else ""
+            if key.startswith("zinchop:spec:"):
+                names.add(key.split(":", 2)[2])
+    return names
+
+
+def exit_row(log_text, pending=frozenset()):
+    """A run that signoff voided (an ngspice error, a failed post) shows only in its exit code.
+
+    signoff sim also exits with 1 when a row that signoff/pending lists as not built yet gave no
+    value, so a non-zero code passes only when every row it printed was met or is such a row.
+    """
     found = EXIT.findall(log_text)
     if not found:
         return ("signoff", "-", "exit code", None, "= 0", False, "no exit code recorded")
     code = int(found[-1])
-    return ("signoff", "-", "exit code", float(code), "= 0", code == 0, "")
+    if code == 0:
+        return ("signoff", "-", "exit code", 0.0, "= 0", True, "")
+    verdicts = ROW.findall(log_text)
+    unexplained = [name for name, verdict in verdicts
+                   if verdict != "met" and not (verdict == "not measured" and name in pending)]
+    explained = code == 1 and verdicts and not unexplained
+    note = "only rows listed in signoff/pending gave no value" if explained else \
+        "rows not met: " + ", ".join(unexplained) if unexplained else ""
+    return ("signoff", "-", "exit code", float(code), "= 0", bool(explained), note)
 
 
 def results(out, crossings):
     """{crossing name: rows} over every bench of every crossing."""
     table = {}
+    pending = pending_rows()
     for name, _, _, benches, _ in crossings:
         rows = []
         for bench in benches:
@@ -147,7 +175,7 @@ def results(out, crossings):
             rows += [(bench, *row) for row in judge_bench(bench, runs, EXPECTED_RUNS.get(bench, 1))]
         log = os.path.join(out, f"{name}.log")
         log_text = open(log, errors="replace").read() if os.path.exists(log) else ""
-        table[name] = rows + [exit_row(log_text)]
+        table[name] = rows + [exit_row(log_text, pending)]
     return table
 
 

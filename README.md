@@ -41,31 +41,36 @@ No figure comes from the Python model, which is not built yet.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| density_tt, density (FS) | 0.03 max | no figure | no figure | 0.0029 at -0.5 and 0 FS, no figure at +0.5 FS | dc, schematic; the dc post refused the other runs because the supply current still rose by 1.1 to 7.9 % across the counted window (listed in `signoff/pending`) |
-| density_mismatch (FS) | 0.03 max | no figure | | | dc at tt, 4 fixed-seed mismatch samples at -0.5 and +0.5 FS, schematic; refused as above |
-| density_slow_hot (FS) | 0.03 max | | no figure | | dc at ss, 1.08 V, 85 C, -0.5 and +0.5 FS, schematic (the project's own row); refused for a supply drift of 8.4 to 8.6 % |
-| power (mW) | 5 max | no figure | | 4.74 | dc at 0 FS, schematic; the tt run was refused as above, and the fast figure is judged by no row |
-| pm_ota1 (deg) | 55 min | 65.8 | 68.3 | 63.0 | loop1 on the extracted first integrator (`signoff/int1.toml`), worst of vdd 1.08/1.32 V, -40/85 C and input common mode 0.125/0.175/0.225 V |
-| pm_ota1 (deg) | 55 min | 73.4 | 75.8 | 70.5 | loop1 on the schematic (`signoff/zinchop.toml`), as above |
-| pm_cm1 (deg) | 45 min | 54.5 | 56.5 | 52.0 | loop1, schematic; the extracted block gives 49.7, 51.9 and 47.0, which no row judges there |
-| pm_ota2 (deg) | 55 min | 69.5 | 72.0 | 67.0 | loop2, worst of vdd and temperature, schematic |
-| pm_cm2 (deg) | 45 min | 55.4 | 60.3 | 50.3 | loop2, as above, schematic |
-| startup (us) | 2 max | 0.325 | 0.45 | 0.265 | startup with the whole modulator as load, worst of ramp 0.1/10 us and -40/85 C, schematic |
-| noise_int1 (nV/rtHz) | 20 max | 16.26 | 17.31 | 15.38 | noise1 at 85 C, static estimate with the choppers held, schematic |
+| density_tt, density (FS) | 0.03 max | 0.0131 | 0.0057 | 0.0125 | dc at -0.5, 0 and +0.5 FS, first integrator extracted |
+| density_mismatch (FS) | 0.03 max | 0.0131 | | | dc at tt, 4 fixed-seed mismatch samples at -0.5 and +0.5 FS, extracted |
+| density_slow_hot (FS) | 0.03 max | | 0.0056 | | dc at ss, 1.08 V, 85 C, -0.5 and +0.5 FS, extracted (the project's own row) |
+| power (mW) | 5 max | 2.95 | | | dc at 0 FS, extracted |
+| pm_ota1 (deg) | 55 min | 67.7 | 70.2 | 64.7 | loop1 on the extracted first integrator, in both configurations, worst of vdd 1.08/1.32 V, -40/85 C and input common mode 0.125/0.175/0.225 V |
+| pm_cm1 (deg) | 45 min | 49.3 | 49.7 | 48.6 | loop1, as above |
+| pm_ota2 (deg) | 55 min | 69.5 | 72.0 | 67.0 | loop2, worst of vdd and temperature, schematic (OTA1 as behavioural sources) |
+| pm_cm2 (deg) | 45 min | 55.4 | 60.3 | 50.3 | loop2, as above |
+| startup (us) | 2 max | 0.33 | 0.45 | 0.27 | startup with the whole modulator as load, worst of ramp 0.1/10 us and -40/85 C, extracted |
+| noise_int1 (nV/rtHz) | 20 max | 16.26 | 17.31 | 15.38 | noise1 at -40 and 85 C, static estimate with the choppers held, extracted |
 | sndr, fold, agree, gen and flow rows | | | | | not built yet, listed in `signoff/pending` |
+
+The table is from `.ci/run` on a clean clone of commit a413ddc with an empty HOME, which ended
+in SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for `signoff/zinchop.toml` (open only
+on the rows that `signoff/pending` lists). Every dc run of it held exactly one chopping edge in
+each of the 208 counted periods, and the supply current of its first and last counted frames
+agreed within 1 %.
 
 `signoff/int1.toml` also passes DRC (the kit's KLayout deck), LVS and its planted fault (one
 output-chopper connection of path B swapped in the layout script, which LVS catches).
 
-In every dc run whose post completed, each of the 208 counted periods held exactly one chopping
-edge at the chopper driver outputs. The dc post refuses a run whose supply current differs by more than 1 % between
-the first and last counted frames, or whose OTA1 output common mode moves by more than 10 mV
-across the window.
+The dc post refuses a run whose supply current differs by more than 1 % between the first and
+last counted frames (the CI runs above stayed within 0.54 %), or whose OTA1 output common mode
+moves by more than 10 mV across the window.
 
 ![v2, comparator input and DOUT at -0.5 FS, fast corner](doc/dc_fast_minus_half_fs.png)
 
-The plot shows the first 52 counted periods of the fast-corner dc run at -0.5 FS (schematic,
-from the CI run of the table). It was made by `tools/plot_dc.py` (which needs matplotlib) from
+The plot shows the first 52 counted periods of the fast-corner dc run at -0.5 FS (from the CI
+run of commit dd5218e, with the first integrator as its schematic and before the change of
+OTA1's bias line). It was made by `tools/plot_dc.py` (which needs matplotlib) from
 that run's record. The direct path shows as the step of the comparator input (cp - cn) just
 after each falling clock edge where DOUT changes.
 
@@ -80,22 +85,26 @@ ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs
 the input common mode at 0.125 V and 0.225 V) are run by `make crossed`, which writes
 [doc/crossed_corners.rst](doc/crossed_corners.rst). The density at ss, 1.08 V, 85 C, where the
 first landing lost its gain, is a row of the project's own (density_slow_hot).
+Its last run, on the final circuit, met every row at every crossing except two dc runs at
++0.5 FS, which the dc post refused for a supply drift just over 1 % (listed in `signoff/pending`).
 
 ### Run cost
 
-One typical-corner dc run (339 periods, of which 130 are warm-up) took 575 to 618 s by
-ngspice's rusage in the CI run that made the table above, one thread each with eight runs sharing
-8 cores. That is above the plan's 5 CPU-minutes. `set xtrtol=3` (the d_cosim generator makes
-ngspice cut trtol to 1, which doubles the time points at every clock edge) and a 100 ps maximum
-step cut the Newton iterations of a tt run from about 269,000 to 186,000 at the old 80-period
-warm-up, without moving any density figure by more than one bit at tt, slow and fast. The
-warm-up then grew to 130 periods for OTA1's common mode. Nearly all of the time goes into the
-evaluation of the 253 PSP transistors. On the extracted first integrator a dc run costs about
-three times as much (538 MOS instances where the schematic has 62), so `signoff/zinchop.toml`
-keeps int1 schematic and the dc rows are not yet judged on the extraction. `.ci/run` ends by
-printing its CPU time (bash `times`). The CI run of the table took 244 CPU-minutes (242.7
-user and 1.6 system) in about 41 minutes on 8 cores (with other runs beside it), which is over the 200 CPU-minutes that a
-2-core machine can carry inside CI's 120 minutes.
+One typical-corner dc run (329 periods, of which 120 are warm-up) on the drawn first integrator
+takes about 210,000 Newton iterations, and 419 to 436 s by ngspice's own timer with eight runs
+sharing 8 cores (`signoff sim signoff/zinchop.toml dc --corner tt`), or 884 to 936 s in the CI
+run below, where about fourteen runs shared them. That is above the plan's
+5 CPU-minutes. About 85 % of it is the evaluation of the devices (253 PSP transistors after the
+merge of the extracted fingers), and the rest is the matrix. A faster bias line (warm-up from
+130 to 120 periods, 170 at a 1.08 V supply) and the finger merge, which keeps the extracted
+block as cheap as its schematic, hold the cost near that of the first landing while the first
+integrator is now extracted. Trapezoidal integration with `xtrtol=5` cut the iterations to
+131,000 and was within one bit at every corner, but it stopped the generator's Icarus shim with
+a time reversal at ss, 1.08 V, 85 C, so the deck keeps gear with `xtrtol=3`. `.ci/run` ends by
+printing its CPU time (bash `times`). The CI run of the table took 240.6 CPU-minutes (238.8 user and
+1.9 system) in 57 minutes on 8 cores, with `make crossed` running beside it on the same cores.
+That is over the 200 CPU-minutes that a 2-core machine can carry inside CI's 120 minutes, and
+it is listed in `signoff/pending`. The 19 dc runs are most of it.
 
 ## Running it
 
