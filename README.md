@@ -95,11 +95,11 @@ takes about 210,000 Newton iterations, and 419 to 436 s by ngspice's own timer w
 sharing 8 cores (`signoff sim signoff/zinchop.toml dc --corner tt`), or 884 to 936 s in the CI
 run below, where about fourteen runs shared them. That is above the plan's
 5 CPU-minutes. About 85 % of it is the evaluation of the devices (253 PSP transistors after the
-merge of the extracted fingers), and the rest is the matrix. A faster bias line (warm-up from
-130 to 120 periods, 170 at a 1.08 V supply) and the finger merge, which keeps the extracted
-block as cheap as its schematic, hold the cost near that of the first landing while the first
-integrator is now extracted. Trapezoidal integration with `xtrtol=5` cut the iterations to
-131,000 and was within one bit at every corner, but it stopped the generator's Icarus shim with
+merge of the extracted fingers), and the rest is the matrix. The merge keeps the drawn block at
+62 transistors, but its wiring capacitance and resistor segments still make a time point about
+40 % dearer than on the schematic, and the faster bias line took the warm-up from 130 to 120
+periods (170 at a 1.08 V supply). Trapezoidal integration with `xtrtol=5` cut the iterations to
+131,000 and was within one bit at every corner on the design before the bias-line change, but it stopped the generator's Icarus shim with
 a time reversal at ss, 1.08 V, 85 C, so the deck keeps gear with `xtrtol=3`. `.ci/run` ends by
 printing its CPU time (bash `times`). The CI run of the table took 240.6 CPU-minutes (238.8 user and
 1.9 system) in 57 minutes on 8 cores, with `make crossed` running beside it on the same cores.
