@@ -101,10 +101,12 @@ merge of the extracted fingers), and the rest is the matrix. The merge keeps the
 periods (170 at a 1.08 V supply). Trapezoidal integration with `xtrtol=5` cut the iterations to
 131,000 and was within one bit at every corner on the design before the bias-line change, but it stopped the generator's Icarus shim with
 a time reversal at ss, 1.08 V, 85 C, so the deck keeps gear with `xtrtol=3`. `.ci/run` ends by
-printing its CPU time (bash `times`). The CI run of the table took 240.6 CPU-minutes (238.8 user and
-1.9 system) in 57 minutes on 8 cores, with `make crossed` running beside it on the same cores.
-That is over the 200 CPU-minutes that a 2-core machine can carry inside CI's 120 minutes, and
-it is listed in `signoff/pending`. The 19 dc runs are most of it.
+printing its CPU time (bash `times`). The CI run of the table took 240.6 CPU-minutes with `make crossed`
+running beside it on the same 8 cores. A second run of the whole of `.ci/run` on a clean clone of
+commit c9374a5 beside the project (empty HOME), alone on the machine, gave the same figures and
+took 195.5 CPU-minutes (194.0 user and 1.5 system) in about 37 minutes, just under the
+200 CPU-minutes that a 2-core machine can carry inside CI's 120 minutes. The 19 dc runs are most
+of it.
 
 ## Running it
 
