@@ -19,6 +19,7 @@ $(PYTHON): requirements.txt
 include tb/chopgen.mk
 include layout/layout.mk
 include tb/crossed.mk
+include tb/model.mk
 
 build: $(PYTHON) chopgen layout
 

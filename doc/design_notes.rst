@@ -253,3 +253,37 @@ Supply current still rising across the counted window
    supply. The pm_ota1 and pm_cm1 figures on the drawn block rose by about 1.5 degrees with the
    smaller Rab (fast corner, 64.7 and 48.6 degrees).
 
+
+dc run time
+   Trapezoidal integration cut a dc run's iterations by a third but stopped the generator's
+   Icarus shim with a time reversal at ss, 1.08 V, 85 C, so the deck keeps gear. Starting from
+   the operating point without help left both integrators railed, and the loop then took as
+   long to settle as after a supply ramp. With the integrator outputs held at balance in the
+   operating point (.ic, released at the first time step) the supply current settles within
+   0.5 % by period 64 at tt and by period 100 at ss, 1.08 V, -40 C, against 120 and 170 periods
+   after a supply ramp. The dc deck now starts that way, and start-up from a ramp is left to the
+   startup bench.
+
+Model
+-----
+
+OTA responses that no plain rational function follows
+   The loaded OTA1 gain, measured in situ as -v1/vx1, flattens near 0 dB at about -177 degrees
+   above 400 MHz, because there the output follows the virtual ground through C1. A strictly
+   proper fit missed it by up to 75 %. The fit now carries that feedthrough as a direct term
+   taken from the response between 1 and 2 GHz, and the model moves C1 (1 + D) to the left of
+   the virtual ground's equation, which leaves 1.9 pF there at tt instead of 8.9 pF.
+
+OTA2's in-situ ratio holds right-half-plane poles
+   -v2/vx2 of the second integrator fits only with a pole pair near 120 + 630j MHz in the right
+   half-plane (zeros of vx2's own response), and the loop built on any stable fit of it grew at
+   900 MHz. The model takes the second integrator's whole transfer v2/v1 from the same AC run
+   instead, which is stable, and feeds DAC2 through R2/Rd2 of it. Above about 500 MHz that ratio
+   turns erratic where v1 is small, so it is fitted up to 300 MHz, or 200 MHz where that fails
+   (slow corner, -40 C).
+
+Fits that left the virtual ground without capacitance
+   A fit without feedthrough up to 300 MHz can end with a direct term below -1 once its poles
+   above 100 GHz are pruned, which leaves the first virtual ground with negative capacitance.
+   The replay in the dc post picked such a fit at tt. A fit is now refused where the virtual
+   ground would keep less than half its own capacitance.

@@ -38,67 +38,71 @@ covers it. Where the covering part is not built yet, the table says so and the p
      - major
      - Rin split in two with 20 pF differential between the midpoints; the model clips each OTA at
        its measured swing.
-     - The input network is in ``cells/int1.spice``. The interferer make target and the fold rows
-       need the model, which is not built yet.
+     - The input network is in ``cells/int1.spice``. The fold rows at tt under 8 mismatch samples,
+       and ``make interferer`` (model, slow and fast corners, recorded in ``doc/interferer.rst``).
    * - R4
      - CHOP_EN falling mid-frame returns all three paths on one edge; CHOP_EN is asynchronous.
      - minor
      - CHOP_EN through two flops and applied only at a frame boundary; RST_N asserted
        asynchronously and released through two flops.
      - ``rtl/chopgen.sv``; the dc bench counts the chopping edges of every period at the driver
-       outputs. The generator's self-checking bench (gen rows) is not built yet.
+       outputs; the gen_bench and gen_reset rows (``rtl/chopgen_tb.sv``, ``rtl/reset_tb.sv``).
    * - R5
      - A direct path of Rz in series with C2 puts OTA2's closed-loop pole in every loop path and
        costs about 2.5 dB of SQNR at the fast RC corner.
      - blocker
      - Passive resistive sum at the comparator input (Ra from v2, Rb from the DAC2 node), OTA2
        loaded GBW of 400 MHz or more.
-     - ``cells/comparator.spice``; OTA2 GBW printed by ``tb/loop2.sp``. The model SNDR rows are
-       not built yet.
+     - ``cells/comparator.spice``; OTA2 GBW printed by ``tb/loop2.sp``; the model sndr rows.
    * - R6
      - Loop coefficients derived for ideal OTAs lose 4 to 12 dB of SQNR with 250 MHz two-pole
        OTAs.
      - major
-     - The model fits Rd2, the summing resistors and Rg with the measured OTA responses.
-     - Not built yet (model).
+     - The model takes the measured OTA1 response and the second integrator's measured transfer.
+       Rd2, the summing resistors and Rg were kept, because the sndr rows are met with them.
+     - The model sndr rows at every corner and both temperature ends.
    * - R7
      - Chopping on the falling edge coincides with the DAC step, so path skew folds quantization
        noise to about -84 dBFS.
      - major
      - Chopping flip-flops on the rising edge, generator on the falling edge.
      - ``cells/chopdrv.spice`` and ``rtl/chopgen.sv``; the dc bench reads the chopping edges at
-       the driver outputs. The fold rows are not built yet.
+       the driver outputs; the model takes each path's measured chopping instant, and the fold
+       rows and the budget's chopper-path line show the result.
    * - R8
      - The 208-period truncation term is 0.017 FS at RC -21 %, and two independent windows can
        differ by more than 0.02 FS.
      - major
      - Budget recomputed; DAC switch under 1 % of Rdac1 at the slow corner; the model replays the
        transistor window from the transistors' states.
-     - The density rows at every corner and under mismatch. The agree row is not built yet.
+     - The density rows at every corner and under mismatch, and the agree row (the dc post
+       replays each counted window in the model from the transistors' states).
    * - R9
      - A ten-times Miller capacitor in OTA1 leaves the model SNDR above 66 dB, so the planted
        fault would not be caught.
      - major
      - The planted model fault is a ten-times Miller capacitor in OTA2.
-     - Not built yet (fault entry on the sndr row, with the model).
+     - The fault ``miller_ota2`` on the sndr row.
    * - R10
      - The RC spread is -21 % to +24 % and its worst case (wcs, 85 C) is not a corner because the
        slow corner is cold.
      - minor
      - The model SNDR rows run at both temperature ends of each corner.
-     - Not built yet (model).
+     - The sndr rows.
    * - R11
      - The second-integrator noise line ignored R2, Rd2 and Rcm2.
      - minor
      - Budget line set to -95 dBFS with Rcm2 counted.
-     - Not built yet (the model's printed budget).
+     - The model's printed budget counts R2, Rd2 and Rcm2 in its resistor line and OTA2's noise
+       in its OTA line.
    * - R12
      - Path A's gates act as a switched-capacitor resistor at vx1 and raise OTA1's noise gain; a
        large gate capacitance behind the chopper adds a pole near 0.5 to 0.9 GHz.
      - major
      - Gate capacitance at most 0.2 pF per device; the noise row says it is a static estimate.
      - Gate capacitance of every path printed by ``tb/loop1.sp``; ``tb/noise1.sp`` states the
-       static estimate. The model's switched-capacitor term is not built yet.
+       static estimate. The model switches each path's measured gate capacitance at its own
+       chopping instants, with its sampled noise.
    * - S1
      - Wiring each Rb from the same side's DAC2 node gives the direct path the wrong sign
        (A0 = -1.3). At +0.5 FS the loop then settles into a 12-period limit cycle whose mean is
@@ -107,7 +111,8 @@ covers it. Where the covering part is not built yet, the table says so and the p
      - Each comparator input takes Rb from the opposite side's DAC2 node.
      - The dc bench reads the comparator summing node across every DAC change and fails the run
        when the step has the sign of the bit just fed back. The comparison of the v2 swing with
-       the model's replay is not built yet.
+       the model's replay is in the dc post, which fails a run whose v2 spread differs from the
+       replay's by more than a quarter.
    * - S2
      - The permitted input common mode of 0.225 V puts vx1 at 0.283 V, above the 0.27 V that the
        headroom rule allows, and no bench varied the input common mode.
@@ -116,8 +121,8 @@ covers it. Where the covering part is not built yet, the table says so and the p
        the kit gives 0.53 to 0.55 V of source-gate voltage at L = 0.3 um, ss and -40 C, so the
        tail keeps 272 mV there.
      - ``tb/loop1.sp`` runs at 0.175 V and 0.225 V input common mode and prints the margins of
-       both; the dc bench runs the slow corner at 0.225 V. The model parameter decks are not
-       built yet.
+       both; the dc bench and the model's block decks (``tb/model/``) run the slow corner at
+       0.225 V.
 
 Review of the first landing
 ---------------------------

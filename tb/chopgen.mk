@@ -6,12 +6,13 @@ $(CHOPGEN_BUILD)/chopgen.vvp: rtl/chopgen.sv
 	mkdir -p $(CHOPGEN_BUILD)
 	iverilog -g2012 -s chopgen -o $@ $<
 
-$(CHOPGEN_BUILD)/chopgen_tb.vvp: rtl/chopgen.sv rtl/chopgen_tb.sv
-	mkdir -p $(CHOPGEN_BUILD)
-	iverilog -g2012 -s chopgen_tb -o $@ $^
-
-.PHONY: chopgen chopgen-test
+.PHONY: chopgen gen-check flow
 chopgen: $(CHOPGEN_BUILD)/chopgen.vvp
 
-chopgen-test: $(CHOPGEN_BUILD)/chopgen_tb.vvp
-	vvp -n $<
+# self-checking bench and reset test in build/gen
+gen-check:
+	bash rtl/gen_check.sh
+
+# stock ORFS flow in build/flow, timed at the slow and fast corners
+flow:
+	bash flow/flow.sh

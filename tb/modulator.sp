@@ -1,4 +1,4 @@
-* Zinchop whole modulator, DC input, supply ramp to 208 counted periods
+* Zinchop whole modulator, DC input, from the operating point to 208 counted periods
 
 .include cells/ota1.spice
 .include cells/int1.spice
@@ -10,14 +10,16 @@
 .model chopgen d_cosim(simulation="ivlng" sim_args=["$ROOT/build/chopgen/chopgen.vvp"] delay=20p)
 
 * timing
+* The run starts from the operating point with both integrators held at balance (.ic below) and
+* the reset released at once, so the bias cell is settled from the start. What still settles is
+* OTA1's bias line and CMFB with the loop running: the supply current is within 0.5 % of its
+* final value from period 64 at tt and from period 100 at ss, 1.08 V, -40 C. dc_post fails the
+* run if it still drifts across the counted window. Start-up from a supply ramp is the startup
+* bench's.
 .param tper = {1/208e6}
-.param tclk0 = 20n
-.param trst = 100n
-* Counting starts once the supply current and OTA1's output common mode have settled. The bias
-* core starts more slowly at a 1.08 V supply: at ss, 1.08 V the supply current is
-* within 0.2 % of its final value from period 156, and at tt from period 130. dc_post fails the
-* run if either still drifts across the counted window.
-.param kcount = {vdd < 1.1 ? 170 : 120}
+.param tclk0 = 1n
+.param trst = 0.5n
+.param kcount = {vdd < 1.1 ? 100 : 64}
 .param tstop = {tclk0 + (kcount + 208 + 1) * tper}
 
 * The slow corner (the only one below 1.1 V) runs at the top of the permitted input
@@ -30,10 +32,10 @@
 .csparam kcount = {kcount}
 .csparam tstop = {tstop}
 
-* supplies, ramped
-Vsupply vdds 0 pwl(0 0 20n {vdd})
+* supplies through their pin resistance
+Vsupply vdds 0 {vdd}
 Rsupply vdds vdd 0.5
-Vreference vrefs 0 pwl(0 0 20n {vrefp})
+Vreference vrefs 0 {vrefp}
 Rreference vrefs vrefp 10
 
 * clock and controls through 50 Ohm with 50 ps edges
@@ -41,7 +43,7 @@ Vclock clks 0 pulse(0 {vdd} {tclk0} 50p 50p {tper/2 - 50p} {tper})
 Rclock clks clk 50
 Vreset rsts 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
 Rreset rsts rst_n 50
-Vchop chops 0 pwl(0 0 20n {vdd})
+Vchop chops 0 {vdd}
 Rchop chops chop_en 50
 
 * DC input through 25 Ohm per side
@@ -52,6 +54,12 @@ Rinn inns inn 25
 
 Xdut vdd 0 vrefp inp inn clk rst_n chop_en dout zinchop
 Cdout dout 0 50f
+
+* The latches start in one state, so that the operating point does not leave them half way, and
+* the integrators, which have no DC operating point with the DAC held, start at balance. Both are
+* released when the transient starts.
+.nodeset v(xdut.q)={vdd} v(xdut.qb)=0
+.ic v(xdut.v1p)={0.375*vdd} v(xdut.v1n)={0.375*vdd} v(xdut.v2p)={0.375*vdd} v(xdut.v2n)={0.375*vdd}
 
 * The d_cosim generator makes ngspice cut trtol from 7 to 1, which doubles the time points at
 * every clock edge. xtrtol=3 takes back most of that. With 7 the slow corner ends in "timestep
@@ -64,13 +72,13 @@ Cdout dout 0 50f
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n) v(xdut.vx1p) v(xdut.vx1n) v(xdut.v1p) v(xdut.v1n)
+save v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n) v(xdut.vx1p) v(xdut.vx1n) v(xdut.v1p) v(xdut.v1n) v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)
 run
 echo "vdd $&supply" > dc_setup.txt
 echo "tper $&tper" >> dc_setup.txt
 echo "tclk0 $&tclk0" >> dc_setup.txt
 echo "kcount $&kcount" >> dc_setup.txt
-wrdata dc.dat v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n) v(xdut.vx1p) v(xdut.vx1n) v(xdut.v1p) v(xdut.v1n)
+wrdata dc.dat v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n) v(xdut.vx1p) v(xdut.vx1n) v(xdut.v1p) v(xdut.v1n) v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)
 rusage all
 .endc
 .end

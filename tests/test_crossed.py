@@ -75,8 +75,14 @@ def test_exit_code_of_pending_rows():
     assert crossed.exit_row(log, set())[5] is False
 
 
-def test_pending_rows_of_the_project():
-    assert "agree" in crossed.pending_rows()
+def test_pending_rows_from_a_list(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("zinchop:spec:agree    not built\nzinchop:spec:fold   missed\ndc_cpu_time   over budget\n")
+    assert crossed.pending_rows(listed) == {"agree", "fold"}
+
+
+def test_pending_rows_of_the_project_read():
+    assert isinstance(crossed.pending_rows(), set)
 
 
 def test_report_from_logs(tmp_path):

@@ -51,6 +51,8 @@ def write_run(folder, bits, differential, supply_ma=2.0, sequence=None, direct_m
         "v(xdut.v2p)": 0.47 + v2_ramp / 2, "v(xdut.v2n)": 0.43 - v2_ramp / 2,
         "v(xdut.vx1p)": 0.25 + vx1 / 2, "v(xdut.vx1n)": 0.25 - vx1 / 2,
         "v(xdut.v1p)": v1_cm + v2_ramp, "v(xdut.v1n)": v1_cm - v2_ramp,
+        "v(xdut.d1p)": 0.4 - 0.4 * fed_back, "v(xdut.d1n)": 0.4 + 0.4 * fed_back,
+        "v(xdut.d2p)": 0.4 + 0.4 * fed_back, "v(xdut.d2n)": 0.4 - 0.4 * fed_back,
     }
     names = [name for name in columns if name not in drop]
     np.savetxt(folder / "dc.dat", np.column_stack([columns[name] for name in names]),

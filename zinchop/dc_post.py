@@ -3,11 +3,13 @@
 import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from zinchop.measure import (MeasureError, average_power, density_error, edges_per_period,
                              logic_levels, read_table, sample, window_means, worst)
+from zinchop import loop, params, replay
 
 COUNTED_PERIODS = 208
 FRAME_PERIODS = 26
@@ -16,9 +18,10 @@ SUM_NODES = ("v(xdut.xcmp.cp)", "v(xdut.xcmp.cn)")
 STATE_NODES = ("v(xdut.v2p)", "v(xdut.v2n)")
 VIRTUAL_GROUNDS = ("v(xdut.vx1p)", "v(xdut.vx1n)")
 FIRST_OUTPUTS = ("v(xdut.v1p)", "v(xdut.v1n)")
+DAC_NODES = ("v(xdut.d1p)", "v(xdut.d1n)", "v(xdut.d2p)", "v(xdut.d2n)")
 COLUMNS = ("time", "v(dout)", "v(inp)", "v(inn)", "v(vdd)", "v(vrefp)",
            "i(vsupply)", "i(vreference)") + CHOP_PHASES + SUM_NODES + STATE_NODES + VIRTUAL_GROUNDS \
-    + FIRST_OUTPUTS
+    + FIRST_OUTPUTS + DAC_NODES
 
 # The supply current of the first and last frame of the counted window must agree this closely,
 # or the modulator was still settling when counting began. The first integrator's output common
@@ -126,7 +129,8 @@ def virtual_ground_levels(time, differential, bits, falling, period):
     return float(np.mean(means[bits > 0])), float(np.mean(means[bits < 0]))
 
 
-def figures(folder):
+def figures(folder, block=None):
+    """The run's figures; with block parameters, also the model's replay of the window."""
     setup = read_setup(os.path.join(folder, "dc_setup.txt"))
     table = read_table(os.path.join(folder, "dc.dat"), COLUMNS)
     time = table["time"]
@@ -170,7 +174,22 @@ def figures(folder):
     vx1_high, vx1_low = virtual_ground_levels(time, virtual_ground, bits, falling, setup["tper"])
 
     counts = edges_per_period(time, [table[name] for name in CHOP_PHASES], edges, vdd)
-    return {
+    agreement = {}
+    if block is not None:
+        result, transistor_v2, _ = replay.replay(block, table, edges, setup["tper"], vdd, mean_input)
+        model_mean = float(np.mean(result.bits))
+        ratio = replay.v2_swing_ratio(result.v2, transistor_v2)
+        if abs(ratio - 1) > replay.V2_SWING_LIMIT:
+            raise MeasureError(f"v2_swing_ratio = {ratio:.3g}: v2 of the model's replay and of the "
+                               f"transistors differ by more than {replay.V2_SWING_LIMIT * 100:g} % in "
+                               "peak-to-peak swing, so the replay and the circuit run different loops")
+        agreement = {
+            "agree_fs": abs(model_mean - bit_mean),
+            "model_bit_mean": model_mean,
+            "v2_swing_ratio": ratio,
+            "model_clipped_edges": result.clipped,
+        }
+    return agreement | {
         "density_err_fs": error,
         "bit_mean": bit_mean,
         "input_fs": input_fs,
@@ -189,11 +208,38 @@ def figures(folder):
     }
 
 
+def header_of(folder):
+    """The corner's header of this run (models, temperature, parameters), as signoff wrote it
+    ahead of the cells in run.sp, saved where the block decks read it."""
+    path = os.path.join(folder, "run.sp")
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if ".include cells.spice" not in lines:
+        raise MeasureError(f"{path} does not include cells.spice, so its header cannot be told apart")
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write("\n".join(lines[:lines.index(".include cells.spice")]) + "\n")
+    return header
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        result = figures(folder)
-    except MeasureError as error:
+        # The agree row is judged without mismatch, so a mismatch sample skips the replay and
+        # its block decks and prints no agree_fs.
+        block = None
+        if not os.environ.get("SIGNOFF_SEED", "").strip():
+            blocks = os.path.join(folder, "blocks")
+            os.makedirs(blocks, exist_ok=True)
+            environment = {"SIGNOFF_HEADER": header_of(folder), "SIGNOFF_NETLIST": os.path.join(folder, "cells.spice"),
+                           "SIGNOFF_DIR": blocks} | {name: os.environ.get(name, "") for name in (
+                               "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_SEED")}
+            block = params.measure(Path.cwd(), environment, timing=False)
+        result = figures(folder, block)
+    except (MeasureError, params.ParamsError, loop.ModelError) as error:
         print(f"dc_post: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

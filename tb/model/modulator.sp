@@ -1,0 +1,83 @@
+Zinchop model parameters: whole modulator over a dozen periods from its operating point, chopper and DAC timing
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include cells/bias.spice
+.include cells/clkbuf.spice
+.include cells/comparator.spice
+.include cells/dac.spice
+.include cells/chopff.spice
+.include cells/chopdrv.spice
+.include cells/ota2.spice
+.include cells/int2.spice
+.include cells/zinchop.spice
+
+.model chopgen d_cosim(simulation="ivlng" sim_args=["$ROOT/build/chopgen/chopgen.vvp"] delay=20p)
+
+* timing
+* From the operating point the reset is released at once and chopping is enabled from the
+* start, so the generator starts its first frame four falling edges after the first clock: path
+* B chops at the sixth rising edge and path C at the twelfth. With a supply ramp (ramp = 1) the
+* bias settles for 200 ns before the clock starts.
+.param ramp = $RAMP
+.param tper = {1/208e6}
+.param tclk0 = {ramp ? 200n : 0.5n}
+.param trst = {ramp ? 150n : 0.2n}
+.param tstop = {tclk0 + $PERIODS * tper}
+.param vicm = {vdd < 1.1 ? 0.225 : 0.175}
+.csparam tper = {tper}
+.csparam tclk0 = {tclk0}
+
+* supplies, stepped on at t = 0 by the operating point or ramped over 20 ns
+Vsupply vdds 0 pwl(0 {ramp ? 0 : vdd} 20n {vdd})
+Rsupply vdds vdd 0.5
+Vreference vrefs 0 pwl(0 {ramp ? 0 : vrefp} 20n {vrefp})
+Rreference vrefs vrefp 10
+
+* clock and controls through 50 Ohm with 50 ps edges
+Vclock clks 0 pulse(0 {vdd} {tclk0} 50p 50p {tper/2 - 50p} {tper})
+Rclock clks clk 50
+Vreset rsts 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
+Rreset rsts rst_n 50
+Vchop chops 0 {vdd}
+Rchop chops chop_en 50
+
+* inputs at the common mode through 25 Ohm per side
+Vinp inps 0 {vicm}
+Rinp inps inp 25
+Vinn inns 0 {vicm}
+Rinn inns inn 25
+
+Xdut vdd 0 vrefp inp inn clk rst_n chop_en dout zinchop
+Cdout dout 0 50f
+
+* The comparator's SR latch and the DAC latch start in one state, so that the operating point
+* does not leave them half way.
+.nodeset v(xdut.q)={vdd} v(xdut.qb)=0
+
+* Neither integrator has a DC operating point with the DAC held, so the operating point holds
+* their outputs at balance and the transient releases them. From railed outputs the loop took
+* more than ten periods to start toggling at the slow corner.
+.ic v(xdut.v1p)={ramp ? 0 : 0.375*vdd} v(xdut.v1n)={ramp ? 0 : 0.375*vdd}
+.ic v(xdut.v2p)={ramp ? 0 : 0.375*vdd} v(xdut.v2n)={ramp ? 0 : 0.375*vdd}
+
+* Gear integration as in the dc bench, for its generator time-reversal hazard. With xtrtol=7
+* and 100 ps steps the chopper delays come out about 8 ps late and the DAC timing within 1 ps
+* of a run at xtrtol=1 and 20 ps, at a quarter of its cost.
+.option method=gear klu
+.tran 5p {tstop} 0 100p
+
+.control
+set noaskquit
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+echo "pass 1" > scalars.txt
+save v(clk) v(xdut.cha) v(xdut.chab) v(xdut.chb) v(xdut.chbb) v(xdut.chc) v(xdut.chcb) v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n) v(dout)
+run
+wrdata modulator.dat v(clk) v(xdut.cha) v(xdut.chab) v(xdut.chb) v(xdut.chbb) v(xdut.chc) v(xdut.chcb) v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n) v(dout)
+echo "tper $&tper" >> scalars.txt
+echo "tclk0 $&tclk0" >> scalars.txt
+echo "done 1" >> scalars.txt
+.endc
+.end

@@ -1,0 +1,147 @@
+import copy
+
+import numpy as np
+import pytest
+
+from zinchop import loop, spectrum
+
+
+def single_pole_pair(dc_gain, gbw, second):
+    freq = np.logspace(3, np.log10(5e9), 68)
+    s = 2j * np.pi * freq
+    gain = dc_gain / ((1 + s * dc_gain / (2 * np.pi * gbw)) * (1 + s / (2 * np.pi * second)))
+    return {"freq": freq, "gain_re": gain.real, "gain_im": gain.imag}
+
+
+def second_integrator(ota):
+    """v2/v1 of the second integrator around the given OTA response."""
+    freq = ota["freq"]
+    s = 2j * np.pi * freq
+    gain = ota["gain_re"] + 1j * ota["gain_im"]
+    conductance = 1 / 16.5e3 + 1 / 50e3 + 1 / 16e3
+    response = -gain / 16.5e3 / (conductance + s * 1.05e-12 + s * 1e-12 * gain)
+    return {"freq": freq, "gain_re": response.real, "gain_im": response.imag}
+
+
+def nominal():
+    """The planned loop with two-pole OTAs and no error source."""
+    frequency = np.logspace(3, 8, 51)
+    flicker = 1 + 1e5 / frequency
+    return {
+        "temp": 27.0,
+        "resistors": {"rin": 2000, "rdac1": 4000, "rg": 360e3, "r2": 16.5e3, "rd2": 50e3, "rcm2": 16e3,
+                      "ra": 2000, "rb": 35e3},
+        "capacitors": {"cin": 20e-12, "c1": 8e-12, "c2": 1e-12},
+        "ota1": single_pole_pair(1000, 300e6, 1.2e9) | {"swing": 0.8, "vx_cap": 0.45e-12},
+        "ota2": {"swing": 0.8},
+        "int2": second_integrator(single_pole_pair(300, 400e6, 1.5e9)),
+        "paths": {path: {"cg": 0.13e-12, "offset": 0.0, "gm": 2e-3} for path in loop.PATHS} | {"load_offset": 0.0},
+        "chop": {path: 0.15e-9 for path in loop.PATHS},
+        "dac": {"delay": 0.55 * loop.PERIOD, "edge": 60e-12, "level1": 0.8, "level2": 0.8},
+        "noise": {"freq": frequency, "ota1_chopped": 5e-17 * flicker, "ota1_unchopped": 8e-18 * flicker,
+                  "ota2": 1.3e-16 * flicker},
+    }
+
+
+QUIET = loop.Options(ota_noise=False, flicker=False, resistor_noise=False, offsets=False)
+
+
+def test_fit_recovers_a_known_response():
+    response = single_pole_pair(1000, 300e6, 1.2e9)
+    gain = response["gain_re"] + 1j * response["gain_im"]
+    numerator, denominator, scale, error = loop.fit_response(response["freq"], gain)
+    assert error < 0.01
+    assert numerator[0] == pytest.approx(1000, rel=0.01)
+    poles = np.sort(np.abs(np.roots(denominator[::-1]))) * scale / (2 * np.pi)
+    assert poles[0] == pytest.approx(300e3, rel=0.02)
+    assert poles[1] == pytest.approx(1.2e9, rel=0.05)
+
+
+def test_fit_refuses_a_response_it_cannot_follow():
+    freq = np.logspace(3, 9, 60)
+    gain = 100 * (1 + 0.5 * np.sin(np.log(freq) * 7))
+    with pytest.raises(loop.ModelError):
+        loop.fit_response(freq, gain.astype(complex))
+
+
+@pytest.mark.parametrize("level", [0.25, -0.5])
+def test_dc_input_gives_its_bit_density(level):
+    model = loop.Loop(nominal(), QUIET)
+    result = model.run(2 ** 13, loop.constant(level * loop.FULL_SCALE))
+    assert np.mean(result.bits) == pytest.approx(level, abs=0.01)
+
+
+def test_dac_level_sets_full_scale():
+    values = nominal()
+    values["dac"]["level1"] = 0.4
+    result = loop.Loop(values, QUIET).run(2 ** 13, loop.constant(0.25 * loop.FULL_SCALE))
+    assert np.mean(result.bits) == pytest.approx(0.5, abs=0.02)
+
+
+def test_planned_loop_reaches_its_planned_sqnr():
+    periods = 2 ** 15
+    frequency = spectrum.coherent(200e3, loop.SAMPLE_RATE, periods)
+    result = loop.Loop(nominal(), QUIET).run(periods, loop.tone(0.5, frequency))
+    figure, parts = spectrum.sndr_db(result.bits, loop.SAMPLE_RATE, frequency)
+    assert parts["signal_dbfs"] == pytest.approx(-6.0, abs=0.2)
+    # planning runs of this loop with such OTAs gave about 73 dB
+    assert 68 < figure < 78
+
+
+def test_noise_sequence_follows_its_spectrum():
+    rng = np.random.default_rng(3)
+    freq = np.logspace(3, 8, 51)
+    psd = 1e-16 * (1 + 1e6 / freq)
+    periods = 2 ** 18
+    sequence = loop.noise_sequence(freq, psd, periods, rng)
+    spectrum_estimate = 2 * np.abs(np.fft.rfft(sequence)) ** 2 / (periods * loop.SAMPLE_RATE)
+    bins = np.fft.rfftfreq(periods, loop.PERIOD)
+    for low, high, expected in ((0.5e6, 1.5e6, 2e-16), (20e6, 40e6, 1.04e-16)):
+        inside = (bins > low) & (bins < high)
+        measured = np.mean(spectrum_estimate[inside])
+        assert measured == pytest.approx(expected, rel=0.2)
+
+
+def test_unequal_gate_capacitance_folds_an_interferer():
+    periods = 2 ** 14
+    interferer = spectrum.coherent(loop.SAMPLE_RATE / 13 + 0.3e6, loop.SAMPLE_RATE, periods)
+    image = interferer - loop.SAMPLE_RATE / 13
+    levels = []
+    for factor in (1.0, 3.0):
+        values = copy.deepcopy(nominal())
+        values["paths"]["b"]["cg"] *= factor
+        result = loop.Loop(values, QUIET).run(periods, loop.tone(0.5, interferer))
+        freq, power = spectrum.spectrum(result.bits, loop.SAMPLE_RATE)
+        levels.append(spectrum.tone_dbfs(freq, power, image, loop.SAMPLE_RATE))
+    assert levels[1] > levels[0] + 10
+
+
+def test_replayed_state_is_taken():
+    model = loop.Loop(nominal(), QUIET)
+    result = model.run(1, loop.constant(0.0), start={"v1": 0.1, "v2": -0.05, "vx": 0.0})
+    assert result.v1[0] == pytest.approx(0.1)
+    assert result.v2[0] == pytest.approx(-0.05)
+    # v2 below zero with no direct-path push gives a -1 decision
+    assert result.bits[0] == -1
+
+
+@pytest.mark.parametrize("missing", [("resistors", "rg"), ("dac", "delay"), ("ota1", "swing")])
+def test_missing_parameter_fails(missing):
+    values = nominal()
+    del values[missing[0]][missing[1]]
+    with pytest.raises(loop.ModelError):
+        loop.Loop(values)
+
+
+def test_garbled_parameter_fails():
+    values = nominal()
+    values["capacitors"]["c1"] = "eight picofarad"
+    with pytest.raises(loop.ModelError):
+        loop.Loop(values)
+
+
+def test_events_out_of_order_fail():
+    values = nominal()
+    values["dac"]["delay"] = 0.01e-9
+    with pytest.raises(loop.ModelError):
+        loop.Loop(values)
