@@ -1,0 +1,263 @@
+Zinchop datasheet
+=================
+
+Zinchop is a second-order continuous-time delta-sigma modulator with a 1-bit quantizer for the
+direct-sampling AM-band receiver of an IHP SG13G2 radio chip. It samples at 208 MHz and converts
+the band from 20 kHz to 1.6 MHz (oversampling ratio 65) from one 1.2 V supply. Full scale is
+0.8 Vppd, so a DC input of +0.5 FS is +0.2 V between INP and INN and gives a mean bitstream of +0.5.
+
+Both integrators are active-RC. The first one splits its OTA's input stage into three chopped
+paths: path A is chopped near fs/2 and paths B and C at fs/26, staggered so that every sampling
+period holds exactly one chopping edge. The input pairs' 1/f noise is moved out of the band, and
+the sampling of the virtual ground by the flipping gates stays uniform, so quantization noise and
+interferers do not fold into the band. A resistive NRZ DAC feeds the bit back into both virtual
+grounds, a passive direct path at the comparator input compensates the loop delay, and a
+resonator resistor from the second integrator moves the noise-transfer zeros into the band.
+
+.. image:: chop_sequence.png
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.2 V, from 1.08 V to 1.32 V
+   * - VREFP
+     - reference input
+     - 0.80 V DAC reference from the chip's reference buffer, 10 pF decoupling inside the IP
+   * - INP, INN
+     - analog input
+     - 0.8 Vppd differential full scale, common mode 0.175 V +- 0.05 V
+   * - CLK
+     - digital input
+     - 208 MHz, 50 % duty
+   * - RST_N
+     - digital input
+     - low clears the chopping generator, asserted asynchronously, released through two flops
+   * - CHOP_EN
+     - digital input
+     - high runs the choppers, low holds every path plain; synchronised and applied at a
+       26-period frame boundary
+   * - DOUT
+     - digital output
+     - bitstream, valid from the falling clock edge for a whole period
+
+Operating conditions
+--------------------
+
+Every row below holds from 1.08 V to 1.32 V and from -40 C to 85 C. The sign-off corners are
+typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C,
+bcs passives), with VREFP at 0.8 V. Rows marked with both temperatures run at -40 C and 85 C
+at each corner. The slow-corner runs use an input common mode of 0.225 V, the top of the
+permitted range, where the first virtual ground has the least headroom. There is no trim.
+
+Performance
+-----------
+
+The table gives the worst figure of each row at each corner, over the row's supplies,
+temperatures, inputs and mismatch samples, from ``.ci/run`` on a clean clone of commit
+@COMMIT@ (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
+by ``tools/spec_table.py`` from that run's ``spec/values.csv``. A transistor figure comes from
+ngspice 45 on the whole circuit with the first integrator as Magic's capacitance-only
+extraction and every other block as its schematic; loop2 has OTA1 as behavioural sources.
+Noise is a static .noise estimate with the choppers held, because ngspice has no periodic noise
+analysis. A model figure is an estimate of the Python model on block parameters that the same
+run simulated at that corner.
+
+@TABLE@
+
+The bit density is counted over 208 clock periods after a warm-up from the operating point,
+with DC inputs of -0.5, 0 and +0.5 FS. The mismatch rows use fixed seeds (4 samples for the
+density, 8 for the folded tone). At 208 periods one bit is 0.0096 FS, so the agreement of the
+model with the transistors is at most one bit.
+
+The model
+---------
+
+The model (``zinchop/loop.py``) simulates the continuous-time loop exactly between the events
+of each clock period: the comparator decision at the rising edge, the chopping edge of the one
+path that flips in that period, and the DAC edge, which moves on a straight ramp around its
+measured delay. In between, the loop is a linear system of the input pole, the first virtual
+ground, OTA1's fitted loaded response and the second integrator's fitted transfer, so each
+stretch is one matrix exponential. At each chopping edge the flipping path's gates swap between
+vx1p and vx1n and share their charge with the virtual ground, which is the switched-capacitor
+load that folds an interferer when the paths differ. Each path carries its own chopped offset
+and 1/f noise. The OTA outputs are held at their measured swing.
+
+Every parameter comes from block decks (``tb/model/``) run by the same command at the same
+corner through the sign-off header and netlist, with the first integrator extracted: the
+resistors and capacitors, OTA1's loaded gain and swing, the second integrator's transfer, each
+path's gate capacitance, offset and transconductance, the chopping instants, the DAC delay,
+edge and levels, and the .noise spectra split into the chopped paths, the rest of OTA1 and
+OTA2. Noise enters as seeded sequences with those spectra. Nothing is kept between runs.
+
+Error budget
+------------
+
+The budget gives the in-band error at a -6 dBFS, 200 kHz input, each line with one source
+switched on over the quantization floor. Quantization is the loop with every source off, so it
+holds the OTAs' finite gain and bandwidth, the RC values and clipping. A source far below that
+floor is scaled up tenfold in amplitude, measured over the floor and scaled back, which holds
+while the loop is linear in it. The lines are from the same CI run as the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - in-band error (dBFS)
+     - tt, -40 C
+     - tt, 85 C
+     - slow, -40 C
+     - slow, 85 C
+     - fast, -40 C
+     - fast, 85 C
+   * - quantization
+     - -79.5
+     - -79.4
+     - -75.7
+     - -76.1
+     - -78.5
+     - -79.2
+   * - ota thermal
+     - -89.9
+     - -87.8
+     - -89.0
+     - -86.9
+     - -90.9
+     - -88.8
+   * - resistor thermal
+     - -88.6
+     - -86.5
+     - -88.0
+     - -85.6
+     - -89.2
+     - -87.3
+   * - residual flicker
+     - -89.0
+     - -86.8
+     - -88.4
+     - -86.0
+     - -89.7
+     - -87.4
+   * - dac mismatch
+     - -99.5
+     - -99.4
+     - -95.7
+     - -96.1
+     - -98.5
+     - -99.2
+   * - chopper path mismatch
+     - -96.7
+     - -100.0
+     - -90.3
+     - -92.8
+     - -108.6
+     - -104.0
+   * - total
+     - -78.2
+     - -77.5
+     - -74.9
+     - -74.9
+     - -77.6
+     - -77.6
+   * - SNDR from the budget (dB)
+     - 72.1
+     - 71.5
+     - 68.9
+     - 68.8
+     - 71.5
+     - 71.5
+   * - SNDR simulated (dB)
+     - 72.5
+     - 71.6
+     - 69.8
+     - 69.1
+     - 71.5
+     - 71.2
+   * - CPU time of the bench (s)
+     - 54.0
+     - 35.5
+     - 55.5
+     - 50.3
+     - 59.7
+     - 42.2
+
+
+Quantization sets the floor everywhere, and the RC spread moves it by about 4 dB between the
+corners. Thermal noise of the OTAs, of the input and DAC resistors and the residual 1/f noise
+of the unchopped load devices each sit 8 to 12 dB below it, and the path mismatch and the DAC
+asymmetry are lower still. At the worst corner (slow, 85 C) the lines add up to -74.9 dBFS, and taking every noise line away at once would leave -76.0 dBFS, about 1 dB of SNDR. So the margin to 66 dB is set by the RC spread and the loop accuracy, and more input current or larger devices would buy little.
+
+Curves
+------
+
+The curves below are model estimates at the typical corner and 27 C, from ``make plots``
+(``tools/plots.py`` on the block parameters of ``signoff sim signoff/zinchop.toml model
+--corner tt --at temp=27``), made with the code of commit @COMMIT@. The rows themselves run at
+-40 C and 85 C.
+
+.. image:: model_spectrum.png
+
+The output spectrum at a -6 dBFS, 200 kHz input, 2^16 clock periods with a 4-term
+Blackman-Harris window. The dotted lines mark the band.
+
+.. image:: sndr_vs_level.png
+
+SNDR against the input level at 200 kHz. The loop does not overload up to -2 dBFS.
+
+.. image:: fold_vs_frequency.png
+
+The in-band tone folded from a -6 dBFS interferer placed at fs/13 or fs/26 plus an offset,
+read at that offset, without mismatch. ``make interferer`` runs the same sweep at the slow and
+fast corners and records it in ``doc/interferer.rst``: the folded tone stays at -88 dBFS or
+below there, and no OTA output reaches its swing.
+
+.. image:: int1_layout.png
+
+The drawn first integrator, 272 um by 414 um, with the three paths in common centroid.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch (applied to a copy)
+     - result in the CI run
+   * - startup_tied_off
+     - the bias start-up device's gate tied to VSS
+     - caught by the startup row: 12 us, the window printed as a lower bound
+   * - output_chopper_swap
+     - one output-chopper connection of path B swapped in the layout script
+     - caught by LVS of ``signoff/int1.toml``
+   * - generator_slip
+     - path A also flips in the period where C flips
+     - caught by the gen_bench row: 3520 failures
+   * - miller_ota2
+     - both Miller capacitors of OTA2 typed ten times too large
+     - not caught: the model SNDR falls to 66.2 dB at slow, 85 C (70.2 to 71.3 dB at tt and fast), above the 66 dB row
+
+What stays open
+---------------
+
+Every item below is listed in ``signoff/pending`` with its figures.
+
+- The planted Miller fault in OTA2 is not caught by the sndr row (see above).
+- The dc run's CPU time is above the plan's 5 CPU-minutes: @DC_COST@.
+- Three benches and the model's block decks still hold a neighbouring block with ideal
+  elements: loop2 drives v1 from behavioural sources for OTA1, loop1, noise1 and int1_op hold
+  the second integrator's virtual ground with an ideal source, and the model's integrator deck
+  holds the operating point of both integrators with ideal servo sources.
+- OTA1 misses the plan's block budgets of 60 dB DC gain and 300 MHz loaded GBW at some
+  corners, and three devices of its bias and CMFB path sit inside triode at ff, 1.32 V, 85 C;
+  no row uses them and every row holds.
+- The last crossings run of ``make crossed`` was made before the dc bench started from the
+  operating point, and two of its dc runs were refused for a supply drift just over 1 %.
+- The stretch rows: SNDR reaches 69.1 dB at its worst corner against the stretch goal
+  of 72 dB.

@@ -29,84 +29,80 @@ node, so the direct path pulls the comparator input against the bit just fed bac
 
 ## Results
 
-The rows of `signoff/zinchop.toml` are judged on the whole modulator in transistors, simulated
-with ngspice 45. The first integrator is the drawn block: Magic's capacitance-only extraction,
-in which `tools/merge_fingers.py` writes the parallel fingers of each device as one instance with
-a multiplier (539 transistors become 62, and every wiring capacitance stays). Every other block
-is its schematic, with junction areas on every device and estimated wire loads. `signoff/int1.toml`
-judges DRC, LVS and pm_ota1 on the same extraction. The merge changes no figure: loop1 at tt gave
-67.68 degrees on both the merged and the unmerged netlist. Each cell below is the worst value at
-that corner over the row's supplies, temperatures and inputs, from `.ci/run` on a clean clone.
-No figure comes from the Python model, which is not built yet.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the pins, the operating conditions,
+every row with its figure at each corner, the model's error budget and the main curves. The
+table below is the same run in short: the worst value of each row at each corner from
+`.ci/run` on a clean clone of commit @COMMIT@. Transistor figures are ngspice 45 on the whole
+modulator with the first integrator as Magic's capacitance-only extraction (its parallel
+fingers merged into one instance with a multiplier by `tools/merge_fingers.py`) and every other
+block as its schematic. Model figures are estimates of the Python model on block parameters
+simulated by the same command at the same corner.
 
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| density_tt, density (FS) | 0.03 max | 0.0131 | 0.0057 | 0.0125 | dc at -0.5, 0 and +0.5 FS, first integrator extracted |
-| density_mismatch (FS) | 0.03 max | 0.0131 | | | dc at tt, 4 fixed-seed mismatch samples at -0.5 and +0.5 FS, extracted |
-| density_slow_hot (FS) | 0.03 max | | 0.0056 | | dc at ss, 1.08 V, 85 C, -0.5 and +0.5 FS, extracted (the project's own row) |
-| power (mW) | 5 max | 2.95 | | | dc at 0 FS, extracted |
-| pm_ota1 (deg) | 55 min | 67.7 | 70.2 | 64.7 | loop1 on the extracted first integrator, in both configurations, worst of vdd 1.08/1.32 V, -40/85 C and input common mode 0.125/0.175/0.225 V |
-| pm_cm1 (deg) | 45 min | 49.3 | 49.7 | 48.6 | loop1, as above |
-| pm_ota2 (deg) | 55 min | 69.5 | 72.0 | 67.0 | loop2, worst of vdd and temperature, schematic (OTA1 as behavioural sources) |
-| pm_cm2 (deg) | 45 min | 55.4 | 60.3 | 50.3 | loop2, as above |
-| startup (us) | 2 max | 0.33 | 0.45 | 0.27 | startup with the whole modulator as load, worst of ramp 0.1/10 us and -40/85 C, extracted |
-| noise_int1 (nV/rtHz) | 20 max | 16.26 | 17.31 | 15.38 | noise1 at -40 and 85 C, static estimate with the choppers held, extracted |
-| sndr, fold, agree, gen and flow rows | | | | | not built yet, listed in `signoff/pending` |
+@README_TABLE@
 
-The table is from `.ci/run` on a clean clone of commit a413ddc with an empty HOME, which ended
-in SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for `signoff/zinchop.toml` (open only
-on the rows that `signoff/pending` lists). Every dc run of it held exactly one chopping edge in
-each of the 208 counted periods, and the supply current of its first and last counted frames
-agreed within 1 %.
+`signoff run` ended in @VERDICTS@ Its planted faults:
 
-`signoff/int1.toml` also passes DRC (the kit's KLayout deck), LVS and its planted fault (one
-output-chopper connection of path B swapped in the layout script, which LVS catches).
+| fault | patch | caught by |
+|---|---|---|
+| startup_tied_off | the bias start-up device's gate tied to VSS | startup (caught by the startup row: 12 us, the window printed as a lower bound) |
+| output_chopper_swap | one output-chopper connection of path B swapped in the layout script | LVS of `signoff/int1.toml` |
+| generator_slip | path A also flips in the period where C flips | gen_bench (caught by the gen_bench row: 3520 failures) |
+| miller_ota2 | both Miller capacitors of OTA2 typed ten times too large | not caught: the model SNDR falls to 66.2 dB at slow, 85 C (70.2 to 71.3 dB at tt and fast), above the 66 dB row |
 
-The dc post refuses a run whose supply current differs by more than 1 % between the first and
-last counted frames (the CI runs above stayed within 0.54 %), or whose OTA1 output common mode
-moves by more than 10 mV across the window.
+The Miller fault is the one planted fault that the rows do not catch. The model takes the
+faulty second integrator's measured transfer, and its SNDR falls by 3 to 4 dB but stays above
+66 dB at every corner. The model is linear and has no slew limit of OTA2, which the fault cuts
+tenfold, so the transistors may well lose more than the model says. It is listed in
+`signoff/pending`.
 
-![v2, comparator input and DOUT at -0.5 FS, fast corner](doc/dc_fast_minus_half_fs.png)
+![model output spectrum at -6 dBFS, 200 kHz, tt](doc/model_spectrum.png)
 
-The plot shows the first 52 counted periods of the fast-corner dc run at -0.5 FS (from the CI
-run of commit dd5218e, with the first integrator as its schematic and before the change of
-OTA1's bias line). It was made by `tools/plot_dc.py` (which needs matplotlib) from
-that run's record. The direct path shows as the step of the comparator input (cp - cn) just
-after each falling clock edge where DOUT changes.
+### The model
 
-The first integrator is 272 um by 414 um. The three paths sit in common centroid
-(A B C C B A, with dummies) on the tail, pair and chopper rows, the fold sinks are interleaved,
-and the two sides' input and DAC resistors alternate. The picture was made by `make layout-plot`.
+`zinchop/loop.py` simulates the loop exactly between the events of each clock period (the
+comparator decision, the one chopping edge and the DAC edge), with OTA1's loaded response and
+the second integrator's transfer fitted from AC runs of the drawn block in situ, and each path
+switching its own gate capacitance, offset and noise at its own instant. `zinchop/params.py`
+runs the block decks of `tb/model/` through the sign-off header and netlist, so every figure
+is from the corner of that run. `zinchop/budget.py` prints the in-band budget, and
+`zinchop/spectrum.py` the SNDR and tone measures, which are tested on synthetic sines with known
+answers. The dc post replays each counted window in the model from the transistors' integrator
+states at its first edge (the agree row), and fails a run whose v2 swing differs from the
+replay's by more than a quarter. `make interferer` sweeps a -6 dBFS interferer near fs/13 and
+fs/26 at the slow and fast corners and writes [doc/interferer.rst](doc/interferer.rst); the
+folded tone stayed at -88 dBFS or below there. `make plots` remakes the curves of the datasheet.
 
-![first integrator layout](doc/int1_layout.png)
+One model run, its block decks included, takes 20 to 28 CPU-seconds for 2^16 clock periods (the
+eight fold runs of the CI run at tt, by the model's own count of its CPU time and its
+simulations'): 17 to 23 s of block decks, a few seconds of fitting and about 2 s of loop. The
+sndr bench adds six budget runs and took 36 to 60 CPU-seconds in the same run.
+
+### The generator
+
+`rtl/chopgen.sv` is simulated with the transistors through d_cosim. `rtl/chopgen_tb.sv` checks
+it against a period-by-period reference model under directed and fixed-seed random enable and
+reset sequences, and `rtl/reset_tb.sv` drives every input unknown, asserts reset and counts
+unknown outputs; `rtl/gen_check.sh` runs both (the gen rows). `flow/flow.sh` takes the
+generator through the kit's stock OpenROAD flow in `build/flow` and times the routed result with
+OpenSTA at the slow and the fast Liberty corner, each alone with a 5 % derate (the flow rows).
+
+### Run cost
+
+@RUN_COST@
 
 The crossings of the specification's ranges that no locked corner names (ss at 1.08 V and 85 C,
 ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives, and
 the input common mode at 0.125 V and 0.225 V) are run by `make crossed`, which writes
-[doc/crossed_corners.rst](doc/crossed_corners.rst). The density at ss, 1.08 V, 85 C, where the
-first landing lost its gain, is a row of the project's own (density_slow_hot).
-Its last run, on the final circuit, met every row at every crossing except two dc runs at
-+0.5 FS, which the dc post refused for a supply drift just over 1 % (listed in `signoff/pending`).
+[doc/crossed_corners.rst](doc/crossed_corners.rst). The density at ss, 1.08 V, 85 C is a row
+of the project's own (density_slow_hot). The last crossings run was made before the dc deck
+started from the operating point, and two of its dc runs were refused for a supply drift just
+over 1 % (listed in `signoff/pending`).
 
-### Run cost
+The first integrator is 272 um by 414 um. The three paths sit in common centroid
+(A B C C B A, with dummies) on the tail, pair and chopper rows, the fold sinks are interleaved,
+and the two sides' input and DAC resistors alternate.
 
-One typical-corner dc run (329 periods, of which 120 are warm-up) on the drawn first integrator
-takes about 210,000 Newton iterations, and 419 to 436 s by ngspice's own timer with eight runs
-sharing 8 cores (`signoff sim signoff/zinchop.toml dc --corner tt`), or 884 to 936 s in the CI
-run below, where about fourteen runs shared them. That is above the plan's
-5 CPU-minutes. About 85 % of it is the evaluation of the devices (253 PSP transistors after the
-merge of the extracted fingers), and the rest is the matrix. The merge keeps the drawn block at
-62 transistors, but its wiring capacitance and resistor segments still make a time point about
-40 % dearer than on the schematic, and the faster bias line took the warm-up from 130 to 120
-periods (170 at a 1.08 V supply). Trapezoidal integration with `xtrtol=5` cut the iterations to
-131,000 and was within one bit at every corner on the design before the bias-line change, but it stopped the generator's Icarus shim with
-a time reversal at ss, 1.08 V, 85 C, so the deck keeps gear with `xtrtol=3`. `.ci/run` ends by
-printing its CPU time (bash `times`). The CI run of the table took 240.6 CPU-minutes with `make crossed`
-running beside it on the same 8 cores. A second run of the whole of `.ci/run` on a clean clone of
-commit c9374a5 beside the project (empty HOME), alone on the machine, gave the same figures and
-took 195.5 CPU-minutes (194.0 user and 1.5 system) in about 37 minutes, just under the
-200 CPU-minutes that a 2-core machine can carry inside CI's 120 minutes. The 19 dc runs are most
-of it.
+![first integrator layout](doc/int1_layout.png)
 
 ## Running it
 
@@ -119,13 +115,16 @@ On a fresh machine, the main job (the typical-corner dc run, printing the bit de
 
     make dc
 
-and the tests (unit tests of the measurement code, and the comparator latch deck at the slow
-corner) are
+and the tests (unit tests of the measurement and model code, and the comparator latch deck at
+the slow corner) are
 
     make test
 
 `make layout` draws the first integrator with Magic into `build/layout/int1.gds` (the build does
-it too), and `make crossed` runs the crossings described above.
+it too). `make crossed` runs the crossings described above, `make interferer` the interferer
+sweep, `make plots` the datasheet's curves (it installs matplotlib into the venv), `make
+gen-check` the generator's benches and `make flow` its flow. One bench at one corner is
+`make sim BENCH=model CORNER=slow`.
 
 `.ci/run` installs what it needs, builds everything from source, runs the tests and then
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, which lists every
@@ -137,9 +136,10 @@ row not met yet and every part not built yet, and ends with the CPU time of the 
 |---|---|
 | `cells/` | one block per file as a hand-written SPICE subcircuit, and the top level `zinchop.spice` |
 | `layout/` | the Magic script that draws the first integrator from its schematic, its helpers, and `extract.toml`, which names the drawn block for `signoff extract` |
-| `rtl/chopgen.sv` | the chopping-sequence generator, run in ngspice through d_cosim |
-| `tb/` | the ngspice benches, and `crossed.toml` with the corners that only `make crossed` runs |
-| `tools/` | the crossing runner, the dc plot and the finger merge of the extracted first integrator |
-| `zinchop/` | Python code that turns simulator output into figures |
+| `rtl/` | the chopping-sequence generator (run in ngspice through d_cosim), its testbench and reset test |
+| `flow/` | the generator's stock OpenROAD flow script, its configuration, constraints and timing script |
+| `tb/` | the ngspice benches, the model's block decks in `tb/model/`, and `crossed.toml` with the corners that only `make crossed` runs |
+| `tools/` | the crossing runner, the plots, the datasheet table, the interferer report and the finger merge of the extracted first integrator |
+| `zinchop/` | the Python model (loop, block parameters, spectrum measures, budget, replay) and the code that turns simulator output into figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design notes, the crossings report and the layout picture |
+| `doc/` | datasheet, design review table, design notes, the crossings and interferer reports and the curves |
