@@ -62,7 +62,7 @@ Performance
 
 The table gives the worst figure of each row at each corner, over the row's supplies,
 temperatures, inputs and mismatch samples, from ``.ci/run`` on a clean clone of commit
-@COMMIT@ (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
+8e8c11f (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
 by ``tools/spec_table.py`` from that run's ``spec/values.csv``. A transistor figure comes from
 ngspice 45 on the whole circuit with the first integrator as Magic's capacitance-only
 extraction and every other block as its schematic; loop2 has OTA1 as behavioural sources.
@@ -70,7 +70,141 @@ Noise is a static .noise estimate with the choppers held, because ngspice has no
 analysis. A model figure is an estimate of the Python model on block parameters that the same
 run simulated at that corner.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - from
+   * - density_tt
+     - at most 0.03 FS
+     - 0.01307
+     - 
+     - 
+     - transistors, first integrator extracted
+   * - density
+     - at most 0.03 FS
+     - 0.01307
+     - 0.003965
+     - 0.006756
+     - transistors, first integrator extracted
+   * - density_mismatch
+     - at most 0.03 FS
+     - 0.0131
+     - 
+     - 
+     - transistors, first integrator extracted
+   * - power
+     - at most 5 mW
+     - 2.977
+     - 
+     - 
+     - transistors, first integrator extracted
+   * - pm_ota1
+     - at least 55 deg
+     - 67.68
+     - 70.21
+     - 64.72
+     - transistors, first integrator extracted
+   * - pm_cm1
+     - at least 45 deg
+     - 49.27
+     - 49.73
+     - 48.58
+     - transistors, first integrator extracted
+   * - pm_ota2
+     - at least 55 deg
+     - 69.5
+     - 72
+     - 66.98
+     - transistors, schematic, OTA1 as behavioural sources
+   * - pm_cm2
+     - at least 45 deg
+     - 55.42
+     - 60.32
+     - 50.31
+     - transistors, schematic, OTA1 as behavioural sources
+   * - startup
+     - at most 2 us
+     - 0.33
+     - 0.45
+     - 0.27
+     - transistors, first integrator extracted
+   * - noise_int1
+     - at most 20 nV/rtHz
+     - 16.26
+     - 17.31
+     - 15.38
+     - transistors, first integrator extracted, static .noise estimate
+   * - sndr
+     - at least 66 dB
+     - 71.65
+     - 69.07
+     - 71.22
+     - model, on block decks with the first integrator extracted
+   * - sndr_stretch (stretch)
+     - at least 72 dB
+     - 71.65
+     - 69.07
+     - 71.22
+     - model, on block decks with the first integrator extracted
+   * - fold
+     - at most -80 dBFS
+     - -94.98
+     - 
+     - 
+     - model, on block decks with the first integrator extracted
+   * - fold_stretch (stretch)
+     - at most -90 dBFS
+     - -94.98
+     - 
+     - 
+     - model, on block decks with the first integrator extracted
+   * - agree
+     - at most 0.02 FS
+     - 0.009615
+     - 0.009615
+     - 0
+     - model replay against the transistors, first integrator extracted
+   * - gen_bench
+     - at most 0 count
+     - 0
+     - 
+     - 
+     - logic simulation (Icarus)
+   * - gen_reset
+     - at most 0 count
+     - 0
+     - 
+     - 
+     - logic simulation (Icarus)
+   * - flow_route
+     - at most 0 count
+     - 0
+     - 
+     - 
+     - routed layout (OpenROAD, OpenSTA)
+   * - flow_setup
+     - at least 0 ns
+     - 1.011
+     - 
+     - 
+     - routed layout (OpenROAD, OpenSTA)
+   * - flow_hold
+     - at least 0 ns
+     - 0.1192
+     - 
+     - 
+     - routed layout (OpenROAD, OpenSTA)
+   * - density_slow_hot
+     - at most 0.03 FS
+     - 
+     - 0.004044
+     - 
+     - transistors, first integrator extracted
 
 The bit density is counted over 208 clock periods after a warm-up from the operating point,
 with DC inputs of -0.5, 0 and +0.5 FS. The mismatch rows use fixed seeds (4 samples for the
@@ -180,25 +314,28 @@ while the loop is linear in it. The lines are from the same CI run as the table.
      - 71.5
      - 71.2
    * - CPU time of the bench (s)
-     - 54.0
-     - 35.5
-     - 55.5
-     - 50.3
-     - 59.7
-     - 42.2
+     - 46.1
+     - 30.7
+     - 45.9
+     - 42.0
+     - 53.5
+     - 24.9
 
 
-Quantization sets the floor everywhere, and the RC spread moves it by about 4 dB between the
-corners. Thermal noise of the OTAs, of the input and DAC resistors and the residual 1/f noise
-of the unchopped load devices each sit 8 to 12 dB below it, and the path mismatch and the DAC
-asymmetry are lower still. At the worst corner (slow, 85 C) the lines add up to -74.9 dBFS, and taking every noise line away at once would leave -76.0 dBFS, about 1 dB of SNDR. So the margin to 66 dB is set by the RC spread and the loop accuracy, and more input current or larger devices would buy little.
+Quantization sets the floor everywhere, and the corner (RC spread and OTA bandwidth) moves it by
+about 4 dB. Thermal noise of the OTAs, of the input and DAC resistors and the residual 1/f noise
+of the unchopped load devices each sit 7 to 11 dB below it, and the path mismatch and the DAC
+asymmetry are lower still. At the worst corner (slow, 85 C) the lines add up to -74.9 dBFS, and
+taking every noise line away at once would leave -76.0 dBFS, about 1 dB of SNDR. So the margin
+to 66 dB is set by the RC spread and the loop accuracy, and more input current or larger devices
+would buy little.
 
 Curves
 ------
 
 The curves below are model estimates at the typical corner and 27 C, from ``make plots``
 (``tools/plots.py`` on the block parameters of ``signoff sim signoff/zinchop.toml model
---corner tt --at temp=27``), made with the code of commit @COMMIT@. The rows themselves run at
+--corner tt --at temp=27``), made with the code of commit 8e8c11f. The rows themselves run at
 -40 C and 85 C.
 
 .. image:: model_spectrum.png
@@ -249,7 +386,7 @@ What stays open
 Every item below is listed in ``signoff/pending`` with its figures.
 
 - The planted Miller fault in OTA2 is not caught by the sndr row (see above).
-- The dc run's CPU time is above the plan's 5 CPU-minutes: @DC_COST@.
+- The dc run's CPU time is above the plan's 5 CPU-minutes: with eight runs sharing 8 cores a typical-corner run took 333 to 419 s of ngspice time in the CI run of commit 8e8c11f, and the whole CI run 197.8 CPU-minutes in about 37 minutes, above the 30 minutes that CI aims at.
 - Three benches and the model's block decks still hold a neighbouring block with ideal
   elements: loop2 drives v1 from behavioural sources for OTA1, loop1, noise1 and int1_op hold
   the second integrator's virtual ground with an ideal source, and the model's integrator deck

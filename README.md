@@ -32,21 +32,49 @@ node, so the direct path pulls the comparator input against the bit just fed bac
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the pins, the operating conditions,
 every row with its figure at each corner, the model's error budget and the main curves. The
 table below is the same run in short: the worst value of each row at each corner from
-`.ci/run` on a clean clone of commit @COMMIT@. Transistor figures are ngspice 45 on the whole
+`.ci/run` on a clean clone of commit 8e8c11f. Transistor figures are ngspice 45 on the whole
 modulator with the first integrator as Magic's capacitance-only extraction (its parallel
 fingers merged into one instance with a multiplier by `tools/merge_fingers.py`) and every other
 block as its schematic. Model figures are estimates of the Python model on block parameters
 simulated by the same command at the same corner.
 
-@README_TABLE@
+| row | limit | tt | slow | fast | from |
+|---|---|---|---|---|---|
+| density_tt | at most 0.03 FS | 0.01307 |  |  | transistors, first integrator extracted |
+| density | at most 0.03 FS | 0.01307 | 0.003965 | 0.006756 | transistors, first integrator extracted |
+| density_mismatch | at most 0.03 FS | 0.0131 |  |  | transistors, first integrator extracted |
+| power | at most 5 mW | 2.977 |  |  | transistors, first integrator extracted |
+| pm_ota1 | at least 55 deg | 67.68 | 70.21 | 64.72 | transistors, first integrator extracted |
+| pm_cm1 | at least 45 deg | 49.27 | 49.73 | 48.58 | transistors, first integrator extracted |
+| pm_ota2 | at least 55 deg | 69.5 | 72 | 66.98 | transistors, schematic, OTA1 as behavioural sources |
+| pm_cm2 | at least 45 deg | 55.42 | 60.32 | 50.31 | transistors, schematic, OTA1 as behavioural sources |
+| startup | at most 2 us | 0.33 | 0.45 | 0.27 | transistors, first integrator extracted |
+| noise_int1 | at most 20 nV/rtHz | 16.26 | 17.31 | 15.38 | transistors, first integrator extracted, static .noise estimate |
+| sndr | at least 66 dB | 71.65 | 69.07 | 71.22 | model, on block decks with the first integrator extracted |
+| sndr_stretch (stretch) | at least 72 dB | 71.65 | 69.07 | 71.22 | model, on block decks with the first integrator extracted |
+| fold | at most -80 dBFS | -94.98 |  |  | model, on block decks with the first integrator extracted |
+| fold_stretch (stretch) | at most -90 dBFS | -94.98 |  |  | model, on block decks with the first integrator extracted |
+| agree | at most 0.02 FS | 0.009615 | 0.009615 | 0 | model replay against the transistors, first integrator extracted |
+| gen_bench | at most 0 count | 0 |  |  | logic simulation (Icarus) |
+| gen_reset | at most 0 count | 0 |  |  | logic simulation (Icarus) |
+| flow_route | at most 0 count | 0 |  |  | routed layout (OpenROAD, OpenSTA) |
+| flow_setup | at least 0 ns | 1.011 |  |  | routed layout (OpenROAD, OpenSTA) |
+| flow_hold | at least 0 ns | 0.1192 |  |  | routed layout (OpenROAD, OpenSTA) |
+| density_slow_hot | at most 0.03 FS |  | 0.004044 |  | transistors, first integrator extracted |
 
-`signoff run` ended in @VERDICTS@ Its planted faults:
+The corner-free rows of the generator (gen and flow) stand in the tt column. `signoff run` ended
+in SIGNOFF PASS for `signoff/int1.toml` (DRC, LVS, pm_ota1 on the extracted block and its layout
+fault) and SIGNOFF OPEN for `signoff/zinchop.toml`, open only on the Miller fault that
+`signoff/pending` lists. Every row of it passed. The model's budget puts quantization, with the
+OTAs' finite gain and bandwidth and the RC spread in it, 7 to 11 dB above every noise line at
+every corner, so the margin to 66 dB (3.1 dB at slow, 85 C) is set by the RC spread and the loop
+accuracy, not by noise. The planted faults:
 
 | fault | patch | caught by |
 |---|---|---|
-| startup_tied_off | the bias start-up device's gate tied to VSS | startup (caught by the startup row: 12 us, the window printed as a lower bound) |
+| startup_tied_off | the bias start-up device's gate tied to VSS | the startup row (12 us, the window printed as a lower bound) |
 | output_chopper_swap | one output-chopper connection of path B swapped in the layout script | LVS of `signoff/int1.toml` |
-| generator_slip | path A also flips in the period where C flips | gen_bench (caught by the gen_bench row: 3520 failures) |
+| generator_slip | path A also flips in the period where C flips | the gen_bench row (3520 failures) |
 | miller_ota2 | both Miller capacitors of OTA2 typed ten times too large | not caught: the model SNDR falls to 66.2 dB at slow, 85 C (70.2 to 71.3 dB at tt and fast), above the 66 dB row |
 
 The Miller fault is the one planted fault that the rows do not catch. The model takes the
@@ -73,9 +101,9 @@ fs/26 at the slow and fast corners and writes [doc/interferer.rst](doc/interfere
 folded tone stayed at -88 dBFS or below there. `make plots` remakes the curves of the datasheet.
 
 One model run, its block decks included, takes 20 to 28 CPU-seconds for 2^16 clock periods (the
-eight fold runs of the CI run at tt, by the model's own count of its CPU time and its
-simulations'): 17 to 23 s of block decks, a few seconds of fitting and about 2 s of loop. The
-sndr bench adds six budget runs and took 36 to 60 CPU-seconds in the same run.
+eight fold runs at tt of the CI run of commit 8e8c11f, by the model's own count of its CPU time
+and its simulations'): 17 to 23 s of block decks, a few seconds of fitting and about 2 s of loop.
+The sndr bench adds six budget runs and took 25 to 54 CPU-seconds in the same run.
 
 ### The generator
 
@@ -88,7 +116,20 @@ OpenSTA at the slow and the fast Liberty corner, each alone with a 5 % derate (t
 
 ### Run cost
 
-@RUN_COST@
+`.ci/run` on the clean clone of commit 8e8c11f, alone on the machine with an empty HOME, took
+197.8 CPU-minutes (195.5 user and 2.2 system) in about 37 minutes on 8 cores. That is just under
+the 200 CPU-minutes that a 2-core machine can carry inside CI's 120 minutes, and above the 30
+minutes that CI aims at on 8 cores. The 19 dc runs are most of it. Each starts from the operating
+point with the integrators held at balance, settles for 64 periods (100 at a 1.08 V supply) and
+counts 208. By ngspice's own timer, with eight runs sharing 8 cores, a typical-corner run took 333
+to 419 s (164,000 to 181,000 Newton iterations), a slow-corner run 374 to 419 s and a fast-corner
+run 311 to 376 s, against the plan's 5 CPU-minutes. Starting from the balanced operating point
+instead of a supply ramp cut the iterations by about a fifth (doc/design_notes.rst has the
+attempts). The model benches add about 7 CPU-minutes, the replays in the dc post about 2.5, the
+Miller fault about 5 and the generator's flow about 1.5. An earlier run of the whole of `.ci/run`
+on commit 8bd772d took 215.9 CPU-minutes with model sweeps running beside it on the same cores,
+and failed on one mismatch sample of the fold row, whose block deck refused OTA2's output common
+mode at 68 mV off; that guard is now 100 mV, as in loop2.
 
 The crossings of the specification's ranges that no locked corner names (ss at 1.08 V and 85 C,
 ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives, and
