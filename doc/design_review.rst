@@ -82,7 +82,9 @@ covers it. Where the covering part is not built yet, the table says so and the p
        fault would not be caught.
      - major
      - The planted model fault is a ten-times Miller capacitor in OTA2.
-     - The fault ``miller_ota2`` on the sndr row.
+     - The fault ``miller_ota2`` on the sndr row, which does not catch it: the model SNDR with
+       the fault is 66.2 dB at its worst (slow, 85 C), above the row's 66 dB. It is listed in
+       ``signoff/pending``.
    * - R10
      - The RC spread is -21 % to +24 % and its worst case (wcs, 85 C) is not a corner because the
        slow corner is cold.

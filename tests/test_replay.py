@@ -12,12 +12,13 @@ DAC_DELAY = 2.6e-9
 DAC_RAMP = 0.1e-9  # whole ramp, so 10 to 90 % takes 80 ps
 
 
-def record(sequence=None, levels=(0.8, 0.8)):
-    """Chopping phases and DAC nodes of a run with known instants; bits alternate in pairs."""
-    time = np.arange(0, PERIODS * PERIOD, 2e-12)
+def record(sequence=None, levels=(0.8, 0.8), offset=0.0):
+    """Chopping phases and DAC nodes of a run with known instants, timed from the clock
+    source's 50 % point; bits alternate in pairs, and DAC1 sits offset higher on both."""
+    time = np.arange(0, PERIODS * PERIOD, 2e-12) - replay.CLOCK_HALF_RISE
     sequence = sequence or chopping.states(PERIODS)
     bits = np.where((np.arange(PERIODS) // 2) % 2 == 0, 1.0, -1.0)
-    table = {"time": time}
+    table = {"time": time + replay.CLOCK_HALF_RISE}
     for path, name in enumerate(("v(xdut.cha)", "v(xdut.chb)", "v(xdut.chc)")):
         delay = CHOP_DELAY["abc"[path]]
         index = np.floor((time - delay) / PERIOD).astype(int)
@@ -31,8 +32,8 @@ def record(sequence=None, levels=(0.8, 0.8)):
         inside = (time >= start) & (time < start + PERIOD)
         fraction = np.clip((time[inside] - start - DAC_DELAY) / DAC_RAMP + 0.5, 0, 1)
         level[inside] = before + (bits[n] - before) * fraction
-    table["v(xdut.d1p)"] = 0.4 - level * levels[0] / 2
-    table["v(xdut.d1n)"] = 0.4 + level * levels[0] / 2
+    table["v(xdut.d1p)"] = 0.4 - level * levels[0] / 2 + offset / 2
+    table["v(xdut.d1n)"] = 0.4 + level * levels[0] / 2 - offset / 2
     table["v(xdut.d2p)"] = 0.4 + level * levels[1] / 2
     table["v(xdut.d2n)"] = 0.4 - level * levels[1] / 2
     return table
@@ -54,6 +55,13 @@ def test_dac_levels_are_told_apart():
     found = replay.timing(record(levels=(0.8, 0.4)), EDGES, PERIOD, VDD)
     assert found["dac"]["level1"] == pytest.approx(0.8, rel=1e-3)
     assert found["dac"]["level2"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_dac_levels_of_each_sign_are_kept_apart():
+    found = replay.timing(record(offset=0.02), EDGES, PERIOD, VDD)
+    # a -1 bit drives DAC1 positive, and the model reads level1_pos as that level
+    assert found["dac"]["level1_pos"] == pytest.approx(0.82, rel=1e-3)
+    assert found["dac"]["level1_neg"] == pytest.approx(0.78, rel=1e-3)
 
 
 def test_chop_states_follow_the_sequence():

@@ -219,7 +219,7 @@ def header_of(folder):
         raise MeasureError(f"cannot read {path}: {error}") from error
     if ".include cells.spice" not in lines:
         raise MeasureError(f"{path} does not include cells.spice, so its header cannot be told apart")
-    header = os.path.join(folder, "header.spice")
+    header = os.path.abspath(os.path.join(folder, "header.spice"))
     with open(header, "w") as handle:
         handle.write("\n".join(lines[:lines.index(".include cells.spice")]) + "\n")
     return header
@@ -234,7 +234,7 @@ def main():
         if not os.environ.get("SIGNOFF_SEED", "").strip():
             blocks = os.path.join(folder, "blocks")
             os.makedirs(blocks, exist_ok=True)
-            environment = {"SIGNOFF_HEADER": header_of(folder), "SIGNOFF_NETLIST": os.path.join(folder, "cells.spice"),
+            environment = {"SIGNOFF_HEADER": header_of(folder), "SIGNOFF_NETLIST": os.path.abspath(os.path.join(folder, "cells.spice")),
                            "SIGNOFF_DIR": blocks} | {name: os.environ.get(name, "") for name in (
                                "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_SEED")}
             block = params.measure(Path.cwd(), environment, timing=False)

@@ -245,7 +245,7 @@ def realise(numerator, denominator, scale):
     return a * scale, b * scale, c, direct
 
 
-def response(freq, params):
+def response(params):
     """Complex loaded OTA response from a params entry with freq, gain_re, gain_im."""
     try:
         freq = np.asarray(params["freq"], dtype=float)
@@ -364,7 +364,7 @@ class Loop:
         # OTA responses
         self.ota = {}
         for name, capacitor, node in (("ota1", self.c1, self.cx1),):
-            freq, gain = response(None, self.params.get(name, {}))
+            freq, gain = response(self.params.get(name, {}))
             through, numerator, denominator, scale, error, limit = self._fit(name, freq, gain, capacitor, node)
             a, b, c, direct = realise(numerator, denominator, scale)
             self.ota[name] = (a, b, c, through + direct)
@@ -375,7 +375,7 @@ class Loop:
                               f"{limit / 1e6:.0f} MHz")
         # The ratio v2/v1 turns erratic where v1 of the in-situ run is small, near 1 GHz, so the
         # second integrator is fitted up to the highest of these limits that it follows.
-        freq, gain = response(None, self.params.get("int2", {}))
+        freq, gain = response(self.params.get("int2", {}))
         for limit in SECOND_STAGE_LIMITS_HZ:
             try:
                 numerator, denominator, scale, error = fit_response(freq, gain, orders=SECOND_STAGE_ORDERS,

@@ -7,82 +7,41 @@ the chopping states period by period.
 
 import numpy as np
 
-from zinchop import loop
+from zinchop import loop, params
 from zinchop.measure import MeasureError, sample
 
 # v2 of the replay and of the transistors must swing alike, or the replay runs another loop
 V2_SWING_LIMIT = 0.25
 
-
-def crossings(time, values, level, after, before):
-    """First time in each window (after[i], before[i]) at which values crosses level, or nan."""
-    found = np.full(len(after), np.nan)
-    for index, (start, stop) in enumerate(zip(after, before)):
-        inside = np.flatnonzero((time >= start) & (time <= stop))
-        if inside.size < 2:
-            continue
-        part = values[inside] - level
-        change = np.flatnonzero(np.sign(part[1:]) != np.sign(part[:-1]))
-        if change.size:
-            j = inside[change[0]]
-            found[index] = time[j] + (time[j + 1] - time[j]) * (level - values[j]) / (values[j + 1] - values[j])
-    return found
+# The dc deck's clock source rises in 50 ps from each edge time, so its 50 % point, which the
+# block decks time from, comes 25 ps later.
+CLOCK_HALF_RISE = 25e-12
 
 
 def timing(table, edges, period, vdd):
-    """Chopping instants of each path and the DAC's delay, edge and levels, from the dc run."""
-    time = table["time"]
-    rising = edges[:-1]
+    """Chopping instants of each path and the DAC's delay, edge and levels, from the dc run.
 
-    chop = {}
-    for path, name in zip(loop.PATHS, ("v(xdut.cha)", "v(xdut.chb)", "v(xdut.chc)")):
-        instants = crossings(time, table[name], vdd / 2, rising, rising + period / 2) - rising
-        instants = instants[np.isfinite(instants)]
-        if instants.size == 0:
-            raise MeasureError(f"path {path} never chops in the counted window")
-        chop[path] = float(np.mean(instants))
-
-    dac1 = table["v(xdut.d1p)"] - table["v(xdut.d1n)"]
-    dac2 = table["v(xdut.d2p)"] - table["v(xdut.d2n)"]
-    zero = crossings(time, dac1, 0.0, rising + 0.05 * period, rising + 0.95 * period)
-    delays = (zero - rising)[np.isfinite(zero)]
-    if delays.size < 4:
-        raise MeasureError("the DAC moved fewer than four times in the counted window")
-
-    # settled levels just before each rising edge
-    settled1 = sample(time, dac1, rising - 0.05 * period)
-    settled2 = sample(time, dac2, rising - 0.05 * period)
-    high, low = settled1[settled1 < 0], settled1[settled1 > 0]
-    if high.size == 0 or low.size == 0:
-        raise MeasureError("the DAC held one level through the counted window")
-
-    # 10 to 90 % of each step, from the settled level before it to the one after
-    level = float(np.mean(np.abs(settled1)))
-    rise = []
-    for start, cross in zip(rising, zero):
-        inside = (time >= start) & (time <= start + period)
-        window_time, window = time[inside], dac1[inside]
-        if window.size < 4 or not np.isfinite(cross):
-            continue
-        low_cross = crossings(window_time, np.abs(window), 0.8 * level, [start], [cross])[0]
-        high_cross = crossings(window_time, np.abs(window), 0.8 * level, [cross], [start + period])[0]
-        if np.isfinite(low_cross) and np.isfinite(high_cross):
-            rise.append(high_cross - low_cross)
-    if not rise:
-        raise MeasureError("no DAC step could be timed from 10 to 90 %")
-
-    return {
-        "chop": chop,
-        "dac": {
-            "delay": float(np.mean(delays)),
-            "edge": float(np.mean(rise)),
-            "level1": level,
-            "level2": float(np.mean(np.abs(settled2))),
-            # a +1 bit drives DAC1 negative
-            "level1_pos": float(np.mean(-high)),
-            "level1_neg": float(np.mean(low)),
-        },
-    }
+    The same measures as the model bench's own modulator deck, on the dc run's record. That
+    record holds one phase of each chopper drive, so the drive is taken against mid-supply.
+    """
+    clock = edges + CLOCK_HALF_RISE
+    # only the counted window, so that every event has its own clock edge before it
+    inside = (table["time"] >= clock[0]) & (table["time"] <= clock[-1])
+    time = table["time"][inside]
+    try:
+        chop = {path: float(np.mean(params.chop_delays(time, 2 * table[name][inside] - vdd, clock, vdd)))
+                for path, name in zip(loop.PATHS, ("v(xdut.cha)", "v(xdut.chb)", "v(xdut.chc)"))}
+        dac1 = (table["v(xdut.d1p)"] - table["v(xdut.d1n)"])[inside]
+        dac2 = (table["v(xdut.d2p)"] - table["v(xdut.d2n)"])[inside]
+        delay, edge = params.dac_timing(time, dac1, clock, period)
+        dac = {"delay": delay, "edge": edge}
+        # settled levels just before each rising edge
+        for name, values in (("level1", dac1), ("level2", dac2)):
+            positive, negative = params.settled_levels(time, values, clock[1:] - 0.05 * period)
+            dac |= {name: 0.5 * (positive + negative), f"{name}_pos": positive, f"{name}_neg": negative}
+    except params.ParamsError as error:
+        raise MeasureError(str(error)) from None
+    return {"chop": chop, "dac": dac}
 
 
 def chop_states(table, edges, period, vdd):
