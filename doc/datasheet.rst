@@ -62,7 +62,7 @@ Performance
 
 The table gives the worst figure of each row at each corner, over the row's supplies,
 temperatures, inputs and mismatch samples, from ``.ci/run`` on a clean clone of commit
-8e8c11f (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
+09a01a2 (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
 by ``tools/spec_table.py`` from that run's ``spec/values.csv``. A transistor figure comes from
 ngspice 45 on the whole circuit with the first integrator as Magic's capacitance-only
 extraction and every other block as its schematic; loop2 has OTA1 as behavioural sources.
@@ -167,7 +167,7 @@ run simulated at that corner.
      - at most 0.02 FS
      - 0.009615
      - 0.009615
-     - 0
+     - 0.009615
      - model replay against the transistors, first integrator extracted
    * - gen_bench
      - at most 0 count
@@ -314,12 +314,12 @@ while the loop is linear in it. The lines are from the same CI run as the table.
      - 71.5
      - 71.2
    * - CPU time of the bench (s)
-     - 46.1
-     - 30.7
-     - 45.9
-     - 42.0
-     - 53.5
-     - 24.9
+     - 60.0
+     - 41.5
+     - 58.6
+     - 57.7
+     - 62.4
+     - 41.5
 
 
 Quantization sets the floor everywhere, and the corner (RC spread and OTA bandwidth) moves it by
@@ -335,7 +335,7 @@ Curves
 
 The curves below are model estimates at the typical corner and 27 C, from ``make plots``
 (``tools/plots.py`` on the block parameters of ``signoff sim signoff/zinchop.toml model
---corner tt --at temp=27``), made with the code of commit 8e8c11f. The rows themselves run at
+--corner tt --at temp=27``), made with the model code of commit 8e8c11f. The rows themselves run at
 -40 C and 85 C.
 
 .. image:: model_spectrum.png
@@ -386,7 +386,11 @@ What stays open
 Every item below is listed in ``signoff/pending`` with its figures.
 
 - The planted Miller fault in OTA2 is not caught by the sndr row (see above).
-- The dc run's CPU time is above the plan's 5 CPU-minutes: with eight runs sharing 8 cores a typical-corner run took 333 to 419 s of ngspice time in the CI run of commit 8e8c11f, and the whole CI run 197.8 CPU-minutes in about 37 minutes, above the 30 minutes that CI aims at.
+- The dc run's CPU time is above the plan's 5 CPU-minutes: with eight runs sharing 8 cores a
+  typical-corner run took 358 to 448 s of ngspice time in the CI run of commit 09a01a2, and the
+  whole CI run 221.3 CPU-minutes in about 45 minutes, over the 200 CPU-minutes that a 2-core
+  machine carries in 120 minutes and over the 30 minutes that CI aims at (197.8 CPU-minutes and
+  37 minutes for the same work in the run of 8e8c11f).
 - Three benches and the model's block decks still hold a neighbouring block with ideal
   elements: loop2 drives v1 from behavioural sources for OTA1, loop1, noise1 and int1_op hold
   the second integrator's virtual ground with an ideal source, and the model's integrator deck

@@ -32,7 +32,7 @@ node, so the direct path pulls the comparator input against the bit just fed bac
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the pins, the operating conditions,
 every row with its figure at each corner, the model's error budget and the main curves. The
 table below is the same run in short: the worst value of each row at each corner from
-`.ci/run` on a clean clone of commit 8e8c11f. Transistor figures are ngspice 45 on the whole
+`.ci/run` on a clean clone of commit 09a01a2. Transistor figures are ngspice 45 on the whole
 modulator with the first integrator as Magic's capacitance-only extraction (its parallel
 fingers merged into one instance with a multiplier by `tools/merge_fingers.py`) and every other
 block as its schematic. Model figures are estimates of the Python model on block parameters
@@ -54,7 +54,7 @@ simulated by the same command at the same corner.
 | sndr_stretch (stretch) | at least 72 dB | 71.65 | 69.07 | 71.22 | model, on block decks with the first integrator extracted |
 | fold | at most -80 dBFS | -94.98 |  |  | model, on block decks with the first integrator extracted |
 | fold_stretch (stretch) | at most -90 dBFS | -94.98 |  |  | model, on block decks with the first integrator extracted |
-| agree | at most 0.02 FS | 0.009615 | 0.009615 | 0 | model replay against the transistors, first integrator extracted |
+| agree | at most 0.02 FS | 0.009615 | 0.009615 | 0.009615 | model replay against the transistors, first integrator extracted |
 | gen_bench | at most 0 count | 0 |  |  | logic simulation (Icarus) |
 | gen_reset | at most 0 count | 0 |  |  | logic simulation (Icarus) |
 | flow_route | at most 0 count | 0 |  |  | routed layout (OpenROAD, OpenSTA) |
@@ -100,10 +100,11 @@ replay's by more than a quarter. `make interferer` sweeps a -6 dBFS interferer n
 fs/26 at the slow and fast corners and writes [doc/interferer.rst](doc/interferer.rst); the
 folded tone stayed at -88 dBFS or below there. `make plots` remakes the curves of the datasheet.
 
-One model run, its block decks included, takes 20 to 28 CPU-seconds for 2^16 clock periods (the
-eight fold runs at tt of the CI run of commit 8e8c11f, by the model's own count of its CPU time
-and its simulations'): 17 to 23 s of block decks, a few seconds of fitting and about 2 s of loop.
-The sndr bench adds six budget runs and took 25 to 54 CPU-seconds in the same run.
+One model run, its block decks included, takes 31 to 35 CPU-seconds for 2^16 clock periods (the
+eight fold runs at tt of the CI run of commit 09a01a2, by the model's own count of its CPU time
+and its simulations'): 25 to 29 s of block decks, a few seconds of fitting and about 2 s of loop.
+The sndr bench adds six budget runs and took 41 to 62 CPU-seconds in the same run. In the CI run
+of commit 8e8c11f, with the same model, the same runs took 20 to 28 and 25 to 54 s.
 
 ### The generator
 
@@ -116,20 +117,22 @@ OpenSTA at the slow and the fast Liberty corner, each alone with a 5 % derate (t
 
 ### Run cost
 
-`.ci/run` on the clean clone of commit 8e8c11f, alone on the machine with an empty HOME, took
-197.8 CPU-minutes (195.5 user and 2.2 system) in about 37 minutes on 8 cores. That is just under
-the 200 CPU-minutes that a 2-core machine can carry inside CI's 120 minutes, and above the 30
-minutes that CI aims at on 8 cores. The 19 dc runs are most of it. Each starts from the operating
-point with the integrators held at balance, settles for 64 periods (100 at a 1.08 V supply) and
-counts 208. By ngspice's own timer, with eight runs sharing 8 cores, a typical-corner run took 333
-to 419 s (164,000 to 181,000 Newton iterations), a slow-corner run 374 to 419 s and a fast-corner
-run 311 to 376 s, against the plan's 5 CPU-minutes. Starting from the balanced operating point
-instead of a supply ramp cut the iterations by about a fifth (doc/design_notes.rst has the
-attempts). The model benches add about 7 CPU-minutes, the replays in the dc post about 2.5, the
-Miller fault about 5 and the generator's flow about 1.5. An earlier run of the whole of `.ci/run`
-on commit 8bd772d took 215.9 CPU-minutes with model sweeps running beside it on the same cores,
-and failed on one mismatch sample of the fold row, whose block deck refused OTA2's output common
-mode at 68 mV off; that guard is now 100 mV, as in loop2.
+`.ci/run` on the clean clone of commit 09a01a2, alone on the machine with an empty HOME, took
+221.3 CPU-minutes (218.9 user and 2.4 system) in about 45 minutes on 8 cores. That is over the 200
+CPU-minutes that a 2-core machine can carry inside CI's 120 minutes, and over the 30 minutes that
+CI aims at on 8 cores. The run before it, of commit 8e8c11f, did the same work (the same Newton
+iteration counts in every dc run) in 197.8 CPU-minutes and about 37 minutes, so the CPU time of
+one run moves by about a tenth on this machine, and the margin under 200 is gone either way. The
+19 dc runs are most of it. Each starts from the operating point with the integrators held at
+balance, settles for 64 periods (100 at a 1.08 V supply) and counts 208. By ngspice's own timer,
+with eight runs sharing 8 cores, a typical-corner run took 358 to 448 s (164,000 to 181,000 Newton
+iterations), a slow-corner run 430 to 470 s and a fast-corner run 364 to 401 s in the run of
+09a01a2, against the plan's 5 CPU-minutes. Starting from the balanced operating point instead of a
+supply ramp cut the iterations by about a fifth (doc/design_notes.rst has the attempts). The model
+benches add about 8 CPU-minutes, the replays in the dc post about 2.5, the Miller fault about 5
+and the generator's flow about 1.5. An earlier run of commit 8bd772d failed on one mismatch sample
+of the fold row, whose block deck refused OTA2's output common mode at 68 mV off; that guard is
+now 100 mV, as in loop2.
 
 The crossings of the specification's ranges that no locked corner names (ss at 1.08 V and 85 C,
 ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives, and
