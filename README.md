@@ -129,7 +129,7 @@ with eight runs sharing 8 cores, a typical-corner run took 358 to 448 s (164,000
 iterations), a slow-corner run 430 to 470 s and a fast-corner run 364 to 401 s in the run of
 09a01a2, against the plan's 5 CPU-minutes. Starting from the balanced operating point instead of a
 supply ramp cut the iterations by about a fifth (doc/design_notes.rst has the attempts). The model
-benches add about 8 CPU-minutes, the replays in the dc post about 2.5, the Miller fault about 5
+benches add about 10 CPU-minutes, the replays in the dc post about 2.5, the Miller fault about 5
 and the generator's flow about 1.5. An earlier run of commit 8bd772d failed on one mismatch sample
 of the fold row, whose block deck refused OTA2's output common mode at 68 mV off; that guard is
 now 100 mV, as in loop2.
