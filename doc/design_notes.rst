@@ -264,6 +264,44 @@ dc run time
    after a supply ramp. The dc deck now starts that way, and start-up from a ramp is left to the
    startup bench.
 
+dc runs still too costly for a 2-core CI
+   The CI run of 09a01a2 took 221.3 CPU-minutes, most of it in the 19 dc runs at about 7 minutes
+   each. By ngspice's own counters 87 % of a run is device evaluation, 1514 equations for about
+   200 PSP transistors, and 77 of the 90 time points of a period sit in the 0.8 ns after each
+   clock edge. In diagnostic copies of the dc deck (+0.5 FS), xtrtol=5 with a 300 ps maximum
+   step cut the Newton iterations from 167,000 to 129,000 at tt and from 193,000 to 162,000 at
+   the slow corner, and xtrtol=7 to 115,500 and 139,000. Trapezoidal integration stopped the
+   Icarus shim with a time reversal at ss, 1.08 V, -40 C and 85 C even with xtrtol=7, and
+   xtrtol=10 ended in "timestep too small" at the slow corner. xtrtol=7 also ended in "timestep
+   too small" at tt, 0 FS, after the internal node of an rppd segment of OTA1's sense resistor
+   went singular, and rshunt=1e12 (1 pA per volt from every node to ground) held it: that run
+   took 125,000 iterations against 181,000. The deck now runs xtrtol=7, rshunt=1e12 and a 300 ps
+   maximum step. Against the old settings the bit density stayed the same at +0.5 FS at tt, slow
+   and fast and at -0.5 FS at ss, 1.08 V, 85 C, and moved by one bit (from 0.0131 to 0.0035 FS)
+   at -0.5 FS at tt.
+
+Half of loop1 in its sourcing transient
+   By ngspice's timer a loop1 run at tt, 1.08 V, -40 C spent 15 of its 28 s per input common
+   mode on the 230 ns sourcing transient, more than on its four AC sweeps, because the 0.1 ns
+   output step was also its maximum step. With a 0.3 ns maximum step the whole run took 52 s
+   instead of 83, the step error read 1.894 to 1.913 mV against 1.909 to 1.911 mV, and the phase
+   margins, which come from the AC sweeps before it, are unchanged. A 1 ns step moved the step
+   error by 10 %.
+
+Start-up window longer than it needs
+   The startup bench ran 12 us past the end of the ramp, against settling times under 0.5 us.
+   With 6 us the four runs at the slow corner gave the same currents and settling times, and a
+   bias that never starts prints the 6 us window, three times the row's limit.
+
+A shorter warm-up was not found
+   The warm-up is set by OTA1's output common mode, which rises to 0.7 to 0.9 V in the first
+   15 periods after the integrators are released and takes until period 50 to 60 (90 at
+   1.08 V) to come back. In the operating point v1 is held, so OTA1's common-mode loop is open,
+   its integral node sits at 0.56 V and the first-stage outputs are railed at 29 mV. Holding
+   the SR latch in a valid state (.ic on q and qb, so that the DAC is not half set), holding the
+   virtual grounds at their resistive level, and starting v1 20 mV above vcm each left the
+   settling within a frame of where it was, so the warm-up stays at 64 periods (100 at 1.08 V).
+
 Model
 -----
 
@@ -306,4 +344,11 @@ The Miller fault in OTA2 moves the SNDR too little
    to 66.2 dB at slow, 85 C, and stays above the row's 66 dB at every corner, against the 62 dB
    that planning expected. The DAC2 current slews v2 at about 8 V/us, well under the faulty
    OTA2's 100 uA over 1.2 pF, so a slew limit that the model lacks would not change that much.
-   No fix went in: the fault stays planted and is listed in signoff/pending as not caught.
+   A dc run with the fault, made for the review of the third landing, agrees: OTA2's pair is
+   steered at most 0.22 of its tail and the Miller current peaks at 12 of about 50 uA, so OTA2
+   never slews. The fault stays planted as a listed miss in signoff/pending. The circuit slip
+   that the model does catch is R2 of the second integrator drawn at w = 0.5 um
+   (``tests/faults/r2_narrow.patch``), which halves the v1-to-v2 coefficient: the model gives
+   62.19 dB at slow, 85 C (a ``signoff sim`` run of the model bench on a patched copy). Both
+   faults are judged on the project row sndr_slow_hot, one model run at that point, instead of
+   the sndr row's six.

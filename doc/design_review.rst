@@ -3,7 +3,8 @@ Design review
 
 The findings below come from the design review of the plan, held before any design work with
 only the specification and the plan to go on, from a second reading of the plan that added
-two cases (S1 and S2), and from a review of the first landing (L1 to L10). Each finding
+two cases (S1 and S2), and from reviews of the first landing (L1 to L10) and of the third
+(T1 to T15). Each finding
 gives the failing case, its severity, the fix that went into the design and the test or run that
 covers it. Where the covering part is not built yet, the table says so and the part is listed in
 ``signoff/pending``.
@@ -82,9 +83,11 @@ covers it. Where the covering part is not built yet, the table says so and the p
        fault would not be caught.
      - major
      - The planted model fault is a ten-times Miller capacitor in OTA2.
-     - The fault ``miller_ota2`` on the sndr row, which does not catch it: the model SNDR with
-       the fault is 66.2 dB at its worst (slow, 85 C), above the row's 66 dB. It is listed in
-       ``signoff/pending``.
+     - Not covered. The fault ``miller_ota2`` on the project row sndr_slow_hot does not catch
+       it: the model SNDR with the fault is 66.2 dB at its worst (slow, 85 C), above the row's
+       66 dB, and OTA2 does not slew with it in transistors (T6). It stays planted as a listed
+       miss in ``signoff/pending``. The model-moving circuit fault that is caught is
+       ``r2_narrow`` (T6).
    * - R10
      - The RC spread is -21 % to +24 % and its worst case (wcs, 85 C) is not a corner because the
        slow corner is cold.
@@ -228,3 +231,117 @@ the bias cell) and dc runs at three crossings of the corners.
      - One flip-flop and its drivers in ``cells/chopff.spice``, instantiated for each path in
        ``cells/chopdrv.spice`` behind one shared local clock.
      - The dc bench, which counts the chopping edges of every counted period.
+
+Review of the third landing
+---------------------------
+
+The landed netlists, benches, layout script, model and logic were read again at design-review
+depth, with short runs at one corner each and a whole-modulator sine run in transistors. The
+table keeps what covers each case so far. A case marked open has no fix in this release yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At the slow corner every DAC1 edge drives vx1p - vx1n to about 70 mV, where one path's
+       pair steers 68 % of its tail, 11 to 14 % below its small-signal slope. OTA1's loaded GBW
+       is 138 MHz there on the extracted block, against 300 MHz.
+     - major
+     - Open.
+     - Nothing yet. The dc post prints ``vx1_dac_step_mv`` with no limit.
+   * - T2
+     - With a DC input the agree row cannot fail, because charge balance fixes the bit density
+       and the replay takes the DAC levels and timing from the run it is judged against.
+     - blocker
+     - Open.
+     - Nothing yet. The v2 swing check (S1) passes a broken model too.
+   * - T3
+     - DAC edge asymmetry is averaged away: under mismatch DAC1's rise and fall areas differ by
+       up to 4.1 ps, which costs about 3 dB in the model.
+     - major
+     - Open.
+     - Nothing yet.
+   * - T4
+     - The budget's DAC line is a placeholder, each line is read from one noise-free record, and
+       no test touches ``zinchop/budget.py``.
+     - major
+     - Open.
+     - Nothing yet.
+   * - T5
+     - CI took 221.3 CPU-minutes, at least 111 minutes of a 120-minute limit on a 2-core
+       machine.
+     - major
+     - The start-up fault and both model faults are judged on one-point rows of the project's
+       own configuration (startup_slow_cold, sndr_slow_hot). The dc deck runs xtrtol=7 with
+       rshunt and a 300 ps maximum step, loop1's sourcing transient a 0.3 ns maximum step, and
+       the startup bench 6 us past the ramp (doc/design_notes.rst has the runs).
+     - The CPU time that ``.ci/run`` prints. No per-bench table is printed yet.
+   * - T6
+     - The model-moving circuit fault is not caught: ten-times Miller capacitors in OTA2 give
+       66.2 dB at slow, 85 C, and in transistors OTA2 never slews with them.
+     - major
+     - The Miller fault stays as a listed miss. R2 drawn at w = 0.5 um in the second integrator
+       is planted as well.
+     - The fault ``r2_narrow`` on the project row sndr_slow_hot (62.19 dB in a ``signoff sim``
+       run on a patched copy, against 66 dB).
+   * - T7
+     - RST_N falling mid-frame gives up to three chopping edges in one period. The generator
+       bench skips the check there, and the cosimulation deck with CHOP_EN dropped mid-frame is
+       run by nothing.
+     - minor
+     - Open.
+     - Nothing yet. The dc post prints ``chop_bad_periods`` with no row.
+   * - T8
+     - Deleting the period counter's reset is not caught by the reset test, and the generator
+       bench's reference mirrors the design.
+     - minor
+     - Open.
+     - Nothing yet.
+   * - T9
+     - Pending rows and review claims were untrue: OTA1's loaded GBW, the devices in its
+       common-mode loop, the ideal sources that benches still hold, which deck prints margins,
+       and two different figures named ``ota1_gbw_mhz``.
+     - major
+     - Open.
+     - Nothing yet.
+   * - T10
+     - OTA1's output common mode sits 26.9 to 28.6 mV above vcm at ff, 1.32 V, 85 C, though the
+       netlist's comment says the integral path removes the error.
+     - minor
+     - Open.
+     - Nothing yet.
+   * - T11
+     - Drawn int1: the phase lines of path C couple ten times more charge into vx1 than the
+       others, Rg and the sense resistors are not in common centroid, and the kit's Magic
+       rules extract no n-well capacitance.
+     - minor
+     - Open.
+     - Nothing yet.
+   * - T12
+     - ``tests/test_loop.py`` passes a loop with Rg's sign flipped or without Rg.
+     - minor
+     - Open.
+     - Nothing yet.
+   * - T13
+     - ``.ci/run`` checks for none of Yosys, OpenROAD, OpenSTA, $FLOW_HOME and $PDK_ROOT.
+     - minor
+     - Open.
+     - Nothing yet.
+   * - T14
+     - ``make dc`` starts 13 dc runs where the README names three.
+     - minor
+     - Open.
+     - Nothing yet.
+   * - T15
+     - The whole modulator in transistors gives 67.8 dB SQNR plus distortion at tt and 61.0 dB at
+       ss, 1.08 V, 85 C with wcs passives, against a noise-free model spread of 69.5 to 78.1 dB
+       and 68.8 to 75.7 dB.
+     - blocker
+     - Open.
+     - Listed in ``signoff/pending`` as transistor_sndr. No CI run makes a transistor spectrum.

@@ -62,14 +62,17 @@ Cdout dout 0 50f
 .ic v(xdut.v1p)={0.375*vdd} v(xdut.v1n)={0.375*vdd} v(xdut.v2p)={0.375*vdd} v(xdut.v2n)={0.375*vdd}
 
 * The d_cosim generator makes ngspice cut trtol from 7 to 1, which doubles the time points at
-* every clock edge. xtrtol=3 takes back most of that. With 7 the slow corner ends in "timestep
-* too small" when OTA1's output common mode comes up, and trapezoidal integration makes the
-* Icarus shim stop on a time reversal at ss, 1.08 V, 85 C.
-.option method=gear klu
-.tran 20p {tstop} 0 100p
+* every clock edge, so xtrtol puts back ngspice's usual 7. With 10 the slow corner ends in
+* "timestep too small", and with 7 alone so did tt at 0 FS, after the internal node of an
+* rppd segment of OTA1's sense resistor went singular. rshunt puts 1 TOhm from every node to
+* ground, 1 pA per volt, which holds that node. The 300 ps maximum step is reached only between
+* the clock edges. Against xtrtol=3 and 100 ps the bit density moved by at most one bit at every
+* corner tried (the pattern of bits moves, as it does with any change of the time steps).
+.option method=gear klu rshunt=1e12
+.tran 20p {tstop} 0 300p
 
 .control
-set xtrtol=3
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(dout) v(inp) v(inn) v(vdd) v(vrefp) i(vsupply) i(vreference) v(xdut.cha) v(xdut.chb) v(xdut.chc) v(xdut.xcmp.cp) v(xdut.xcmp.cn) v(xdut.v2p) v(xdut.v2n) v(xdut.vx1p) v(xdut.vx1n) v(xdut.v1p) v(xdut.v1n) v(xdut.d1p) v(xdut.d1n) v(xdut.d2p) v(xdut.d2n)

@@ -51,7 +51,7 @@ Xchop clkh a b c cha chab chb chbb chc chcb vdd 0 chopdrv
 
 * The comparator's SR latch resolves from its power-up state near 0.69 V at the slow corner, and
 * with longer steps the Newton iterations lose it there (timestep too small).
-.tran 5n {ramp_us*1u + 12u} 0 2n
+.tran 5n {ramp_us*1u + 6u} 0 2n
 
 .control
 save v(ramp_end) i(Vm1) i(Vm2)
