@@ -62,7 +62,7 @@ Performance
 
 The table gives the worst figure of each row at each corner, over the row's supplies,
 temperatures, inputs and mismatch samples, from ``.ci/run`` on a clean clone of commit
-09a01a2 (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
+82dcc12 (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
 by ``tools/spec_table.py`` from that run's ``spec/values.csv``. A transistor figure comes from
 ngspice 45 on the whole circuit with the first integrator as Magic's capacitance-only
 extraction and every other block as its schematic; loop2 has OTA1 as behavioural sources.
@@ -81,25 +81,25 @@ run simulated at that corner.
      - from
    * - density_tt
      - at most 0.03 FS
-     - 0.01307
+     - 0.003453
      - 
      - 
      - transistors, first integrator extracted
    * - density
      - at most 0.03 FS
-     - 0.01307
-     - 0.003965
-     - 0.006756
+     - 0.003453
+     - 0.003966
+     - 0.009615
      - transistors, first integrator extracted
    * - density_mismatch
      - at most 0.03 FS
-     - 0.0131
+     - 0.01311
      - 
      - 
      - transistors, first integrator extracted
    * - power
      - at most 5 mW
-     - 2.977
+     - 2.978
      - 
      - 
      - transistors, first integrator extracted
@@ -166,7 +166,7 @@ run simulated at that corner.
    * - agree
      - at most 0.02 FS
      - 0.009615
-     - 0.009615
+     - 0
      - 0.009615
      - model replay against the transistors, first integrator extracted
    * - gen_bench
@@ -202,9 +202,21 @@ run simulated at that corner.
    * - density_slow_hot
      - at most 0.03 FS
      - 
-     - 0.004044
+     - 0.004043
      - 
      - transistors, first integrator extracted
+   * - startup_slow_cold
+     - at most 2 us
+     - 
+     - 0.36
+     - 
+     - transistors, first integrator extracted
+   * - sndr_slow_hot
+     - at least 66 dB
+     - 
+     - 69.07
+     - 
+     - model, on block decks with the first integrator extracted
 
 The bit density is counted over 208 clock periods after a warm-up from the operating point,
 with DC inputs of -0.5, 0 and +0.5 FS. The mismatch rows use fixed seeds (4 samples for the
@@ -314,13 +326,17 @@ while the loop is linear in it. The lines are from the same CI run as the table.
      - 71.5
      - 71.2
    * - CPU time of the bench (s)
-     - 60.0
-     - 41.5
-     - 58.6
-     - 57.7
-     - 62.4
-     - 41.5
+     - 46.5
+     - 28.4
+     - 45.1
+     - 47.5
+     - 47.9
+     - 30.3
 
+
+The DAC mismatch line is not measured. Scaled up tenfold, the DAC's level asymmetry did not lift
+the floor in any run, so the budget prints the floor minus 20 dB as an upper bound, and the
+model says so in a note.
 
 Quantization sets the floor everywhere, and the corner (RC spread and OTA bandwidth) moves it by
 about 4 dB. Thermal noise of the OTAs, of the input and DAC resistors and the residual 1/f noise
@@ -369,28 +385,38 @@ Planted faults
      - result in the CI run
    * - startup_tied_off
      - the bias start-up device's gate tied to VSS
-     - caught by the startup row: 12 us, the window printed as a lower bound
+     - caught by the project row startup_slow_cold: 6 us, the window printed as a lower bound
    * - output_chopper_swap
      - one output-chopper connection of path B swapped in the layout script
      - caught by LVS of ``signoff/int1.toml``
    * - generator_slip
      - path A also flips in the period where C flips
      - caught by the gen_bench row: 3520 failures
+   * - r2_narrow
+     - R2 of the second integrator drawn at w = 0.5 um instead of 1 um
+     - caught by the project row sndr_slow_hot: 62.19 dB
    * - miller_ota2
      - both Miller capacitors of OTA2 typed ten times too large
-     - not caught: the model SNDR falls to 66.2 dB at slow, 85 C (70.2 to 71.3 dB at tt and fast), above the 66 dB row
+     - not caught, a listed miss: 66.20 dB on sndr_slow_hot, because OTA2 does not slew with it
+
+The start-up fault and both model faults are judged on one-point rows of the project's own
+configuration (startup at ss, 1.08 V, -40 C with the 0.1 us ramp, sndr at ss, 1.08 V, 85 C),
+each one run of a locked row.
 
 What stays open
 ---------------
 
 Every item below is listed in ``signoff/pending`` with its figures.
 
-- The planted Miller fault in OTA2 is not caught by the sndr row (see above).
-- The dc run's CPU time is above the plan's 5 CPU-minutes: with eight runs sharing 8 cores a
-  typical-corner run took 358 to 448 s of ngspice time in the CI run of commit 09a01a2, and the
-  whole CI run 221.3 CPU-minutes in about 45 minutes, over the 200 CPU-minutes that a 2-core
-  machine carries in 120 minutes and over the 30 minutes that CI aims at (197.8 CPU-minutes and
-  37 minutes for the same work in the run of 8e8c11f).
+- The whole modulator in transistors falls short of the model. A design-review run with a
+  -6 dBFS sine on bin 4 of 4096 counted periods gave 67.8 dB of SQNR plus distortion at tt and
+  61.0 dB at ss, 1.08 V, 85 C with wcs passives, against a noise-free model spread of 69.5 to
+  78.1 dB and 68.8 to 75.7 dB over 8 tone phases. The slow-hot SNDR on the circuit would be near
+  61 dB against the specification's 66 dB. The mechanism is not found yet.
+- The planted Miller fault in OTA2 is not caught by the sndr rows (see above).
+- A slow-corner dc run still takes about the plan's 5 CPU-minutes (289 to 327 s with eight runs
+  sharing 8 cores in the CI run of 82dcc12). The whole CI run took 134.6 CPU-minutes in 22
+  minutes 40 seconds on 8 cores.
 - Three benches and the model's block decks still hold a neighbouring block with ideal
   elements: loop2 drives v1 from behavioural sources for OTA1, loop1, noise1 and int1_op hold
   the second integrator's virtual ground with an ideal source, and the model's integrator deck
@@ -399,6 +425,7 @@ Every item below is listed in ``signoff/pending`` with its figures.
   corners, and three devices of its bias and CMFB path sit inside triode at ff, 1.32 V, 85 C;
   no row uses them and every row holds.
 - The last crossings run of ``make crossed`` was made before the dc bench started from the
-  operating point, and two of its dc runs were refused for a supply drift just over 1 %.
+  operating point and took its present integration settings, and two of its dc runs were
+  refused for a supply drift just over 1 %.
 - The stretch rows: SNDR reaches 69.1 dB at its worst corner against the stretch goal
   of 72 dB.

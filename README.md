@@ -32,7 +32,7 @@ node, so the direct path pulls the comparator input against the bit just fed bac
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the pins, the operating conditions,
 every row with its figure at each corner, the model's error budget and the main curves. The
 table below is the same run in short: the worst value of each row at each corner from
-`.ci/run` on a clean clone of commit 09a01a2. Transistor figures are ngspice 45 on the whole
+`.ci/run` on a clean clone of commit 82dcc12. Transistor figures are ngspice 45 on the whole
 modulator with the first integrator as Magic's capacitance-only extraction (its parallel
 fingers merged into one instance with a multiplier by `tools/merge_fingers.py`) and every other
 block as its schematic. Model figures are estimates of the Python model on block parameters
@@ -40,10 +40,10 @@ simulated by the same command at the same corner.
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| density_tt | at most 0.03 FS | 0.01307 |  |  | transistors, first integrator extracted |
-| density | at most 0.03 FS | 0.01307 | 0.003965 | 0.006756 | transistors, first integrator extracted |
-| density_mismatch | at most 0.03 FS | 0.0131 |  |  | transistors, first integrator extracted |
-| power | at most 5 mW | 2.977 |  |  | transistors, first integrator extracted |
+| density_tt | at most 0.03 FS | 0.003453 |  |  | transistors, first integrator extracted |
+| density | at most 0.03 FS | 0.003453 | 0.003966 | 0.009615 | transistors, first integrator extracted |
+| density_mismatch | at most 0.03 FS | 0.01311 |  |  | transistors, first integrator extracted |
+| power | at most 5 mW | 2.978 |  |  | transistors, first integrator extracted |
 | pm_ota1 | at least 55 deg | 67.68 | 70.21 | 64.72 | transistors, first integrator extracted |
 | pm_cm1 | at least 45 deg | 49.27 | 49.73 | 48.58 | transistors, first integrator extracted |
 | pm_ota2 | at least 55 deg | 69.5 | 72 | 66.98 | transistors, schematic, OTA1 as behavioural sources |
@@ -54,13 +54,15 @@ simulated by the same command at the same corner.
 | sndr_stretch (stretch) | at least 72 dB | 71.65 | 69.07 | 71.22 | model, on block decks with the first integrator extracted |
 | fold | at most -80 dBFS | -94.98 |  |  | model, on block decks with the first integrator extracted |
 | fold_stretch (stretch) | at most -90 dBFS | -94.98 |  |  | model, on block decks with the first integrator extracted |
-| agree | at most 0.02 FS | 0.009615 | 0.009615 | 0.009615 | model replay against the transistors, first integrator extracted |
+| agree | at most 0.02 FS | 0.009615 | 0 | 0.009615 | model replay against the transistors, first integrator extracted |
 | gen_bench | at most 0 count | 0 |  |  | logic simulation (Icarus) |
 | gen_reset | at most 0 count | 0 |  |  | logic simulation (Icarus) |
 | flow_route | at most 0 count | 0 |  |  | routed layout (OpenROAD, OpenSTA) |
 | flow_setup | at least 0 ns | 1.011 |  |  | routed layout (OpenROAD, OpenSTA) |
 | flow_hold | at least 0 ns | 0.1192 |  |  | routed layout (OpenROAD, OpenSTA) |
-| density_slow_hot | at most 0.03 FS |  | 0.004044 |  | transistors, first integrator extracted |
+| density_slow_hot | at most 0.03 FS |  | 0.004043 |  | transistors, first integrator extracted |
+| startup_slow_cold | at most 2 us |  | 0.36 |  | transistors, first integrator extracted |
+| sndr_slow_hot | at least 66 dB |  | 69.07 |  | model, on block decks with the first integrator extracted |
 
 The corner-free rows of the generator (gen and flow) stand in the tt column. `signoff run` ended
 in SIGNOFF PASS for `signoff/int1.toml` (DRC, LVS, pm_ota1 on the extracted block and its layout
@@ -68,19 +70,34 @@ fault) and SIGNOFF OPEN for `signoff/zinchop.toml`, open only on the Miller faul
 `signoff/pending` lists. Every row of it passed. The model's budget puts quantization, with the
 OTAs' finite gain and bandwidth and the RC spread in it, 7 to 11 dB above every noise line at
 every corner, so the margin to 66 dB (3.1 dB at slow, 85 C) is set by the RC spread and the loop
-accuracy, not by noise. The planted faults:
+accuracy, not by noise.
+
+The transistors do not yet bear the model out. A design-review run of the whole modulator in
+transistors with a -6 dBFS sine on bin 4 of 4096 counted periods (203 kHz), first integrator
+extracted, gave 67.8 dB of SQNR plus distortion at tt and 61.0 dB at ss, 1.08 V, 85 C with wcs
+passives (HD3 -65.1 dBc), where the model without noise spreads from 69.5 to 78.1 dB and from
+68.8 to 75.7 dB over 8 tone phases. ngspice's devices make no noise in transient, so the
+slow-hot SNDR on the circuit would be near 61 dB against the specification's 66 dB. The cause is
+not found yet (the first suspect is OTA1's input pairs compressing under each DAC1 step), no CI
+run makes such a spectrum, and `signoff/pending` lists it as transistor_sndr.
+
+The planted faults, each a patch that `signoff run` applies to a copy:
 
 | fault | patch | caught by |
 |---|---|---|
-| startup_tied_off | the bias start-up device's gate tied to VSS | the startup row (12 us, the window printed as a lower bound) |
+| startup_tied_off | the bias start-up device's gate tied to VSS | the project row startup_slow_cold (6 us, the window printed as a lower bound) |
 | output_chopper_swap | one output-chopper connection of path B swapped in the layout script | LVS of `signoff/int1.toml` |
 | generator_slip | path A also flips in the period where C flips | the gen_bench row (3520 failures) |
-| miller_ota2 | both Miller capacitors of OTA2 typed ten times too large | not caught: the model SNDR falls to 66.2 dB at slow, 85 C (70.2 to 71.3 dB at tt and fast), above the 66 dB row |
+| r2_narrow | R2 of the second integrator drawn at w = 0.5 um instead of 1 um | the project row sndr_slow_hot (62.19 dB) |
+| miller_ota2 | both Miller capacitors of OTA2 typed ten times too large | not caught, a listed miss: 66.20 dB on sndr_slow_hot |
 
-The Miller fault is the one planted fault that the rows do not catch. The model takes the
-faulty second integrator's measured transfer, and its SNDR falls by 3 to 4 dB but stays above
-66 dB at every corner. The model is linear and has no slew limit of OTA2, which the fault cuts
-tenfold, so the transistors may well lose more than the model says. It is listed in
+The start-up fault and both model faults are judged on one-point rows of the project's own
+configuration, each one run of a locked row (startup at ss, 1.08 V, -40 C with the 0.1 us ramp,
+sndr at ss, 1.08 V, 85 C), so that each fault costs one simulation. The Miller fault is the one
+planted fault that no row catches. The model takes the faulty second integrator's measured
+transfer, and its SNDR falls by 3 to 4 dB but stays above 66 dB. In a dc run with the fault,
+made for the review of the third landing, OTA2's pair was steered at most 0.22 of its tail, so
+OTA2 never slews and the linear model is right about it. It stays planted as a listed miss in
 `signoff/pending`.
 
 ![model output spectrum at -6 dBFS, 200 kHz, tt](doc/model_spectrum.png)
@@ -100,11 +117,11 @@ replay's by more than a quarter. `make interferer` sweeps a -6 dBFS interferer n
 fs/26 at the slow and fast corners and writes [doc/interferer.rst](doc/interferer.rst); the
 folded tone stayed at -88 dBFS or below there. `make plots` remakes the curves of the datasheet.
 
-One model run, its block decks included, takes 31 to 35 CPU-seconds for 2^16 clock periods (the
-eight fold runs at tt of the CI run of commit 09a01a2, by the model's own count of its CPU time
-and its simulations'): 25 to 29 s of block decks, a few seconds of fitting and about 2 s of loop.
-The sndr bench adds six budget runs and took 41 to 62 CPU-seconds in the same run. In the CI run
-of commit 8e8c11f, with the same model, the same runs took 20 to 28 and 25 to 54 s.
+One model run, its block decks included, takes 21 to 26 CPU-seconds for 2^16 clock periods (the
+eight fold runs at tt of the CI run of commit 82dcc12, by the model's own count of its CPU time
+and its simulations'). The sndr bench adds six budget runs and took 28 to 48 CPU-seconds in the
+same run. In the CI run of 09a01a2, with the same model, the same runs took 31 to 35 and 41 to
+62 s, so these times move with the load of the machine.
 
 ### The generator
 
@@ -117,22 +134,25 @@ OpenSTA at the slow and the fast Liberty corner, each alone with a 5 % derate (t
 
 ### Run cost
 
-`.ci/run` on the clean clone of commit 09a01a2, alone on the machine with an empty HOME, took
-221.3 CPU-minutes (218.9 user and 2.4 system) in about 45 minutes on 8 cores. That is over the 200
-CPU-minutes that a 2-core machine can carry inside CI's 120 minutes, and over the 30 minutes that
-CI aims at on 8 cores. The run before it, of commit 8e8c11f, did the same work (the same Newton
-iteration counts in every dc run) in 197.8 CPU-minutes and about 37 minutes, so the CPU time of
-one run moves by about a tenth on this machine, and the margin under 200 is gone either way. The
-19 dc runs are most of it. Each starts from the operating point with the integrators held at
-balance, settles for 64 periods (100 at a 1.08 V supply) and counts 208. By ngspice's own timer,
-with eight runs sharing 8 cores, a typical-corner run took 358 to 448 s (164,000 to 181,000 Newton
-iterations), a slow-corner run 430 to 470 s and a fast-corner run 364 to 401 s in the run of
-09a01a2, against the plan's 5 CPU-minutes. Starting from the balanced operating point instead of a
-supply ramp cut the iterations by about a fifth (doc/design_notes.rst has the attempts). The model
-benches add about 10 CPU-minutes, the replays in the dc post about 2.5, the Miller fault about 5
-and the generator's flow about 1.5. An earlier run of commit 8bd772d failed on one mismatch sample
-of the fold row, whose block deck refused OTA2's output common mode at 68 mV off; that guard is
-now 100 mV, as in loop2.
+`.ci/run` on a clean clone of commit 82dcc12 beside the project, alone on the machine with an
+empty HOME, took 134.6 CPU-minutes (132.9 user and 1.7 system) in 22 minutes 40 seconds on 8
+cores. On a 2-core machine that is at least 68 minutes of CI's 120. The CI run of 09a01a2 did
+the same rows in 221.3 CPU-minutes and about 45 minutes, and the CPU time of one run moves by
+about a tenth on this machine.
+
+The 19 dc runs are most of it: 84.7 CPU-minutes by ngspice's own timer, 220 to 327 s a run with
+eight runs sharing 8 cores (107,000 to 153,000 Newton iterations). Each starts from the
+operating point with the integrators held at balance, settles for 64 periods (100 at a 1.08 V
+supply) and counts 208. They were 358 to 470 s a run in the CI run of 09a01a2. The cut came from
+ngspice's usual truncation tolerance (xtrtol=7 instead of 3, which the d_cosim generator would
+otherwise set to 1), a 300 ps maximum step between the clock edges and rshunt, which holds a
+resistor's internal node that went singular with the larger steps; the bit density moved by at
+most one bit against the old settings in every run compared. Besides that, loop1's sourcing
+transient takes a 0.3 ns maximum step, the startup bench ends 6 us after its ramp instead of 12,
+and the start-up and model faults each rerun one simulation on a one-point row instead of the
+locked row's every corner and temperature. doc/design_notes.rst has the runs behind each change.
+The model benches take about 7.5 CPU-minutes and the four faults of `signoff/zinchop.toml` about
+2.5.
 
 The crossings of the specification's ranges that no locked corner names (ss at 1.08 V and 85 C,
 ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives, and
