@@ -424,8 +424,9 @@ Every item below is listed in ``signoff/pending`` with its figures.
 - OTA1 misses the plan's block budgets of 60 dB DC gain and 300 MHz loaded GBW at some
   corners, and three devices of its bias and CMFB path sit inside triode at ff, 1.32 V, 85 C;
   no row uses them and every row holds.
-- The last crossings run of ``make crossed`` was made before the dc bench started from the
-  operating point and took its present integration settings, and two of its dc runs were
-  refused for a supply drift just over 1 %.
+- In the last crossings run of ``make crossed`` the dc post refused 3 of 27 dc runs: one for a
+  supply drift of -1.04 % (ff, 1.32 V, 85 C at 0.125 V input common mode) and two whose model
+  replay swung v2 by 1.47 and 2.13 times the transistors' swing (ff, 1.08 V, 85 C and ss with
+  bcs passives).
 - The stretch rows: SNDR reaches 69.1 dB at its worst corner against the stretch goal
   of 72 dB.

@@ -280,6 +280,15 @@ dc runs still too costly for a 2-core CI
    and fast and at -0.5 FS at ss, 1.08 V, 85 C, and moved by one bit (from 0.0131 to 0.0035 FS)
    at -0.5 FS at tt.
 
+Crossings refused by the v2 swing check
+   With the new integration settings ``make crossed`` refused two dc runs for the v2 swing of
+   the model's replay against the transistors': 1.47 at ff, 1.08 V, 85 C, +0.5 FS (the replay
+   swings 316 mV, the transistors 216 mV, while the transistors' density error is 0.0029 FS) and
+   2.13 at ss with bcs passives, 0 FS. The same two points with the old settings gave a ratio of
+   0.99 at the first, and supply drifts of 1.66 % and -1.31 % at -0.5 and 0 FS at the second. The
+   time steps move the bit pattern, and the peak-to-peak check moves with it, so no fix went in
+   here and the runs are listed in signoff/pending.
+
 Half of loop1 in its sourcing transient
    By ngspice's timer a loop1 run at tt, 1.08 V, -40 C spent 15 of its 28 s per input common
    mode on the 230 ns sourcing transient, more than on its four AC sweeps, because the 0.1 ns

@@ -158,9 +158,10 @@ The crossings of the specification's ranges that no locked corner names (ss at 1
 ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives, and
 the input common mode at 0.125 V and 0.225 V) are run by `make crossed`, which writes
 [doc/crossed_corners.rst](doc/crossed_corners.rst). The density at ss, 1.08 V, 85 C is a row
-of the project's own (density_slow_hot). The last crossings run was made before the dc deck
-started from the operating point, and two of its dc runs were refused for a supply drift just
-over 1 % (listed in `signoff/pending`).
+of the project's own (density_slow_hot). The last crossings run, at b281711 with the dc deck's
+present settings, met every row where a figure was printed, and the dc post refused 3 of its 27
+dc runs (listed as crossed_dc in `signoff/pending`): one for a supply drift of -1.04 % and two
+whose model replay swung v2 by 1.47 and 2.13 times the transistors' swing.
 
 The first integrator is 272 um by 414 um. The three paths sit in common centroid
 (A B C C B A, with dummies) on the tail, pair and chopper rows, the fold sinks are interleaved,
