@@ -415,8 +415,9 @@ Every item below is listed in ``signoff/pending`` with its figures.
   61 dB against the specification's 66 dB. The mechanism is not found yet.
 - The planted Miller fault in OTA2 is not caught by the sndr rows (see above).
 - A slow-corner dc run still takes about the plan's 5 CPU-minutes (289 to 327 s with eight runs
-  sharing 8 cores in the CI run of 82dcc12). The whole CI run took 134.6 CPU-minutes in 22
-  minutes 40 seconds on 8 cores.
+  sharing 8 cores in the CI run of 82dcc12, 291 to 352 s in that of 5aa173f). The whole CI run
+  took 134.6 and 138.8 CPU-minutes in 22 minutes 40 seconds and 23 minutes 21 seconds on 8
+  cores.
 - Three benches and the model's block decks still hold a neighbouring block with ideal
   elements: loop2 drives v1 from behavioural sources for OTA1, loop1, noise1 and int1_op hold
   the second integrator's virtual ground with an ideal source, and the model's integrator deck

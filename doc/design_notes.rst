@@ -276,9 +276,10 @@ dc runs still too costly for a 2-core CI
    too small" at tt, 0 FS, after the internal node of an rppd segment of OTA1's sense resistor
    went singular, and rshunt=1e12 (1 pA per volt from every node to ground) held it: that run
    took 125,000 iterations against 181,000. The deck now runs xtrtol=7, rshunt=1e12 and a 300 ps
-   maximum step. Against the old settings the bit density stayed the same at +0.5 FS at tt, slow
-   and fast and at -0.5 FS at ss, 1.08 V, 85 C, and moved by one bit (from 0.0131 to 0.0035 FS)
-   at -0.5 FS at tt.
+   maximum step. Against the old settings the bit density stayed the same at +0.5 FS at tt and
+   slow and at -0.5 FS at ss, 1.08 V, 85 C, and moved by one bit (from 0.0131 to 0.0035 FS) at
+   -0.5 FS at tt. In the CI runs the worst figure of each corner moved by at most one bit (fast
+   from 0.0068 to 0.0096 FS).
 
 Crossings refused by the v2 swing check
    With the new integration settings ``make crossed`` refused two dc runs for the v2 swing of

@@ -136,9 +136,11 @@ OpenSTA at the slow and the fast Liberty corner, each alone with a 5 % derate (t
 
 `.ci/run` on a clean clone of commit 82dcc12 beside the project, alone on the machine with an
 empty HOME, took 134.6 CPU-minutes (132.9 user and 1.7 system) in 22 minutes 40 seconds on 8
-cores. On a 2-core machine that is at least 68 minutes of CI's 120. The CI run of 09a01a2 did
-the same rows in 221.3 CPU-minutes and about 45 minutes, and the CPU time of one run moves by
-about a tenth on this machine.
+cores. On a 2-core machine that is at least 68 minutes of CI's 120. The CI run of the later
+commit 5aa173f, which changed only documents and `signoff/pending`, printed the same figures
+and took 138.8 CPU-minutes in 23 minutes 21 seconds, with the same Newton iteration count in
+every dc run. The CI run of 09a01a2 did the same rows in 221.3 CPU-minutes and about 45
+minutes.
 
 The 19 dc runs are most of it: 84.7 CPU-minutes by ngspice's own timer, 220 to 327 s a run with
 eight runs sharing 8 cores (107,000 to 153,000 Newton iterations). Each starts from the
