@@ -186,7 +186,7 @@ Failed measures that kept old values
 A bias that never started printed no figure
    The start-up deck printed nothing when the bias did not start, which the sign-off command takes
    as a run that could not be judged rather than as a failed row, so the tied-off start-up device
-   went uncaught. The deck now prints the simulated time after the ramp (12 us) as a lower bound
+   went uncaught. The deck now prints the simulated time after the ramp (then 12 us, now 6 us) as a lower bound
    of the settling time, which fails the row, and prints no figure only when its own measures
    could not be computed.
 
@@ -201,7 +201,7 @@ Twice the time points at every clock edge
    The d_cosim generator makes ngspice cut trtol from 7 to 1 for the whole circuit, which
    doubles the time points at each clock edge. ``set xtrtol=3`` takes back most of that. With 7
    the slow corner stopped with "timestep too small" while OTA1's output common mode came up.
-   Both settings gave the same bit density at tt, slow and fast within one bit.
+   That was from a supply ramp, and the deck now runs 7 (see below). Both settings gave the same bit density at tt, slow and fast within one bit.
 
 Trapezoidal integration in the dc bench stopped the generator
    To bring the dc run cost down we tried trapezoidal integration with xtrtol=5 in place of gear
@@ -210,7 +210,7 @@ Trapezoidal integration in the dc bench stopped the generator
    design before the bias-line change the count of ones moved by one bit in one case. On the
    final design all three dc runs at ss, 1.08 V, 85 C then stopped with "time reversal in Icarus
    Shim VPI": the analog solver stepped back behind a time the generator had already reached. The
-   dc bench keeps gear with xtrtol=3, which has not stopped in any run.
+   dc bench keeps gear.
 
 A railed operating point read as a phase margin
    At tt, -40 C, 1.08 V and 0.225 V input common mode, loop1 on the merged extraction printed
