@@ -20,6 +20,7 @@ include tb/chopgen.mk
 include layout/layout.mk
 include tb/crossed.mk
 include tb/model.mk
+include tb/spectrum.mk
 
 build: $(PYTHON) chopgen layout
 
@@ -27,7 +28,7 @@ build: $(PYTHON) chopgen layout
 test: pytest comparator
 
 pytest: $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 comparator: build
 	$(SIGNOFF) sim $(CONFIG) comparator --corner slow

@@ -12,11 +12,13 @@ RATIO = 136 / (7.5 + 136)
 
 
 def write_run(folder, bits, differential, supply_ma=2.0, sequence=None, direct_mv=-86.0,
-              supply_rise=0.0, vx1_mv=(50.0, -7.0), v1_cm_rise_mv=0.0, drop=()):
+              supply_rise=0.0, vx1_mv=(50.0, -7.0), vx1_chop_mv=0.0, v1_cm_rise_mv=0.0, drop=()):
     """A record shaped like the deck's, with DOUT changing at each falling edge.
 
     The supply current rises by supply_rise (a fraction) across the counted window, and
-    vx1p - vx1n sits at vx1_mv[0] while DOUT is high and at vx1_mv[1] while it is low.
+    vx1p - vx1n sits at vx1_mv[0] while DOUT is high and at vx1_mv[1] while it is low. Every
+    chopping edge comes 0.1 period after the rising edge, and vx1p - vx1n rises by vx1_chop_mv
+    for 0.05 period either side of it.
     """
     periods = FIRST + len(bits) + 2
     time = np.linspace(0, START + periods * PERIOD, periods * 100 + 1)
@@ -37,6 +39,9 @@ def write_run(folder, bits, differential, supply_ma=2.0, sequence=None, direct_m
     counted = (time - START - FIRST * PERIOD) / (len(bits) * PERIOD)
     supply = supply_ma * 1e-3 * (1 + supply_rise * np.clip(counted, 0, 1))
     vx1 = np.where(dout > VDD / 2, vx1_mv[0], vx1_mv[1]) * 1e-3
+    chop_edges = START + (np.arange(periods) + 0.1) * PERIOD
+    near_edge = np.min(np.abs(time[:, None] - chop_edges[None, :]), axis=1) < 0.05 * PERIOD
+    vx1 = vx1 + np.where(near_edge, vx1_chop_mv * 1e-3, 0.0)
     v1_cm = 0.45 + v1_cm_rise_mv * 1e-3 * np.clip(counted, 0, 1)
     columns = {
         "time": time, "v(dout)": dout,
@@ -77,6 +82,37 @@ def test_known_density_power_and_edges(tmp_path):
     assert result["vx1_bit_high_mv"] == pytest.approx(50.0, rel=0.01)
     assert result["vx1_bit_low_mv"] == pytest.approx(-7.0, rel=0.05)
     assert result["vx1_dac_step_mv"] == pytest.approx(57.0, rel=0.01)
+
+
+def test_virtual_ground_peak_and_value_at_the_chopping_instants(tmp_path):
+    write_run(tmp_path, [1, -1] * 104, 0.0, vx1_mv=(5.0, -5.0), vx1_chop_mv=40.0)
+    result = dc_post.figures(str(tmp_path))
+    assert result["vx1_peak_mv"] == pytest.approx(45.0, rel=1e-6)
+    # the bit alternates, so half the 208 instants see 45 mV and half 35 mV
+    assert result["vx1_chop_mv"] == pytest.approx(np.sqrt((45.0 ** 2 + 35.0 ** 2) / 2), rel=1e-6)
+
+
+def test_virtual_ground_away_from_the_chopping_instants_is_not_counted_there(tmp_path):
+    write_run(tmp_path, [1, -1] * 104, 0.0, vx1_mv=(60.0, 0.0))
+    result = dc_post.figures(str(tmp_path))
+    assert result["vx1_peak_mv"] == pytest.approx(60.0, rel=1e-6)
+    assert result["vx1_chop_mv"] == pytest.approx(60.0 / np.sqrt(2), rel=1e-6)
+
+
+def test_chopping_instants_in_the_window():
+    time = np.linspace(0.0, 10 * PERIOD, 1001)
+    phase = np.where((time > 2.25 * PERIOD) & (time < 7.25 * PERIOD), VDD, 0.0)
+    instants = dc_post.chop_instants(time, [phase, np.zeros_like(time)], VDD, PERIOD, 6 * PERIOD)
+    assert instants == pytest.approx([2.25 * PERIOD], abs=0.01 * PERIOD)
+    with pytest.raises(MeasureError):
+        dc_post.chop_instants(time, [phase], VDD, 3 * PERIOD, 6 * PERIOD)
+
+
+@pytest.mark.parametrize("drop", [("v(xdut.chc)",), ("v(xdut.vx1n)",)])
+def test_virtual_ground_figures_without_a_phase_or_a_side_fail(tmp_path, drop):
+    write_run(tmp_path, [1, -1] * 104, 0.0, vx1_chop_mv=40.0, drop=drop)
+    with pytest.raises(MeasureError, match="has no column"):
+        dc_post.figures(str(tmp_path))
 
 
 def test_direct_path_takes_out_only_the_share_of_v2_at_the_comparator():

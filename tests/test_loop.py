@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 
 import numpy as np
 import pytest
@@ -145,3 +146,96 @@ def test_events_out_of_order_fail():
     values["dac"]["delay"] = 0.01e-9
     with pytest.raises(loop.ModelError):
         loop.Loop(values)
+
+
+# The resonator's NTF zeros sit near 0.73 MHz. In a narrow band around them the planned loop's
+# error must stay well below that of the same loop without Rg.
+NOTCH_BAND = (0.6e6, 0.85e6)
+NOTCH_DB = 10.0
+
+
+def notch_error_dbfs(values):
+    periods = 2 ** 14
+    frequency = spectrum.coherent(200e3, loop.SAMPLE_RATE, periods)
+    result = loop.Loop(values, QUIET).run(periods, loop.tone(0.5, frequency))
+    freq, power = spectrum.spectrum(result.bits, loop.SAMPLE_RATE)
+    return spectrum.inband_dbfs(freq, power, NOTCH_BAND)
+
+
+def notch_holds(values):
+    """Whether the loop's error near the NTF zeros lies NOTCH_DB under the same loop's without Rg."""
+    without = copy.deepcopy(values)
+    without["resistors"]["rg"] = 1e18
+    return notch_error_dbfs(values) < notch_error_dbfs(without) - NOTCH_DB
+
+
+@pytest.mark.parametrize("rg, holds", [(360e3, True), (-360e3, False), (1e18, False)])
+def test_resonator_makes_its_notch(rg, holds):
+    values = nominal()
+    values["resistors"]["rg"] = rg
+    assert notch_holds(values) == holds
+
+
+# DAC edges per direction of the bit
+
+def with_dac1_skew(skew):
+    """The planned loop with DAC1's rising-bit edge skew later than its falling-bit edge."""
+    values = nominal()
+    delay, edge = values["dac"]["delay"], values["dac"]["edge"]
+    for number in (1, 2):
+        for direction, shift in (("rise", skew / 2 if number == 1 else 0.0), ("fall", -skew / 2 if number == 1 else 0.0)):
+            values["dac"] |= {f"delay{number}_{direction}": delay + shift, f"area{number}_{direction}": delay + shift,
+                              f"edge{number}_{direction}": edge}
+    return values
+
+
+def test_late_rising_edge_moves_the_bit_density():
+    # Each transition moves 2 L1 skew/2 of extra area into vd1, so charge balance lifts the bit
+    # density by skew times the transitions per period over the period.
+    periods = 2 ** 14
+    skew = 40e-12
+    densities = []
+    for sign in (1, -1):
+        result = loop.Loop(with_dac1_skew(sign * skew), QUIET).run(periods, loop.constant(0.25 * loop.FULL_SCALE))
+        transitions = np.count_nonzero(np.diff(result.bits)) / (periods - 1)
+        densities.append((np.mean(result.bits), transitions))
+    shift = densities[0][0] - densities[1][0]
+    expected = 2 * skew / loop.PERIOD * np.mean([item[1] for item in densities])
+    assert shift == pytest.approx(expected, rel=0.2)
+
+
+def test_edge_skew_makes_even_order_distortion():
+    periods = 2 ** 14
+    frequency = spectrum.coherent(200e3, loop.SAMPLE_RATE, periods)
+    levels = []
+    for skew in (0.0, 20e-12):
+        result = loop.Loop(with_dac1_skew(skew), QUIET).run(periods, loop.tone(0.5, frequency))
+        freq, power = spectrum.spectrum(result.bits, loop.SAMPLE_RATE)
+        levels.append(spectrum.tone_dbfs(freq, power, 2 * frequency, loop.SAMPLE_RATE))
+    assert levels[1] > levels[0] + 10
+
+
+def test_edge_skew_is_a_mismatch_the_options_switch():
+    skewed = loop.Loop(with_dac1_skew(20e-12), QUIET)
+    assert skewed.edges[1][loop.RISE][0] - skewed.edges[1][loop.FALL][0] == pytest.approx(20e-12)
+    matched = loop.Loop(with_dac1_skew(20e-12), dataclasses.replace(QUIET, dac_asymmetry=False))
+    assert matched.edges[1][loop.RISE] == pytest.approx(matched.edges[1][loop.FALL])
+    scaled = loop.Loop(with_dac1_skew(20e-12), dataclasses.replace(QUIET, mismatch_scale=10.0))
+    assert scaled.edges[1][loop.RISE][0] - scaled.edges[1][loop.FALL][0] == pytest.approx(200e-12)
+
+
+def test_partial_edge_figures_fail():
+    values = with_dac1_skew(20e-12)
+    del values["dac"]["area2_fall"]
+    with pytest.raises(loop.ModelError):
+        loop.Loop(values)
+
+
+def test_directions_differ_in_the_bits_alone():
+    model = loop.Loop(with_dac1_skew(20e-12), QUIET)
+    others = [column for column in range(loop.QUANTITIES) if column not in (loop.Q_OLD, loop.Q_NEW)]
+    for k in range(3):
+        (rise_matrix, rise_drive), (fall_matrix, fall_drive) = model.maps[k, loop.RISE], model.maps[k, loop.FALL]
+        assert np.allclose(rise_matrix, fall_matrix, rtol=1e-9, atol=0)
+        assert np.allclose(rise_drive[:, others], fall_drive[:, others], rtol=1e-9, atol=1e-12 * np.abs(rise_drive).max())
+        assert not np.allclose(rise_drive[:, loop.Q_NEW], fall_drive[:, loop.Q_NEW], rtol=1e-6, atol=0)

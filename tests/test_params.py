@@ -192,6 +192,81 @@ def test_dac_timing_of_a_ramp_step():
     assert params.settled_levels(time, differential, samples[samples < time[-1]]) == pytest.approx((0.8, 0.8))
 
 
+def dac_train(time, clock_edges, bits, steps):
+    """d1p - d1n of a DAC1 that falls when the bit rises. steps maps the bit's direction (+1
+    rising, -1 falling) to a list of (start after the clock edge, ramp, share of the step):
+    straight ramps that together make the step."""
+    differential = np.full_like(time, -0.8 * bits[0])
+    for edge, old, new in zip(clock_edges[1:], bits[:-1], bits[1:]):
+        if new == old:
+            continue
+        moved = sum(share * np.clip((time - edge - start) / ramp, 0, 1) for start, ramp, share in steps[new])
+        differential = np.where(time > edge, -0.8 * old + (0.8 * old - 0.8 * new) * moved, differential)
+    return differential
+
+
+def test_dac_edges_per_direction():
+    period = 4e-9
+    time = np.linspace(0, 60e-9, 60001)
+    clock_edges = np.arange(0.5e-9, 60e-9, period)
+    bits = np.array([1, -1, 1, 1, -1, 1, -1, -1, 1, -1, 1, -1, 1, -1, -1])[:clock_edges.size]
+    # the rising bit's step 30 ps later and 20 ps wider than the falling bit's
+    steps = {1: [(2.38e-9, 120e-12, 1.0)], -1: [(2.36e-9, 100e-12, 1.0)]}
+    differential = dac_train(time, clock_edges, bits, steps)
+    edges = params.dac_edges(time, differential, clock_edges, period, rising_bit=-1)
+    assert edges["rise"]["delay"] == pytest.approx(2.44e-9, abs=1e-12)
+    assert edges["rise"]["area"] == pytest.approx(2.44e-9, abs=1e-12)
+    assert edges["rise"]["edge"] == pytest.approx(96e-12, abs=1e-12)
+    assert edges["fall"]["delay"] == pytest.approx(2.41e-9, abs=1e-12)
+    assert edges["fall"]["area"] == pytest.approx(2.41e-9, abs=1e-12)
+    assert edges["fall"]["edge"] == pytest.approx(80e-12, abs=1e-12)
+
+    # read as a DAC that rises with the bit, the two directions swap
+    swapped = params.dac_edges(time, differential, clock_edges, period, rising_bit=1)
+    assert swapped["rise"] == edges["fall"] and swapped["fall"] == edges["rise"]
+
+
+def test_dac_area_time_of_a_two_stage_step():
+    period = 4e-9
+    time = np.linspace(0, 40e-9, 80001)
+    clock_edges = np.arange(0.5e-9, 40e-9, period)
+    bits = np.where(np.arange(clock_edges.size) % 2 == 0, 1, -1)
+    # a quarter of the step 200 ps ahead of the rest, as when one side of the pair moves first
+    shape = [(2.2e-9, 20e-12, 0.25), (2.4e-9, 20e-12, 0.75)]
+    differential = dac_train(time, clock_edges, bits, {1: shape, -1: shape})
+    edges = params.dac_edges(time, differential, clock_edges, period, rising_bit=-1)
+    for direction in ("rise", "fall"):
+        assert edges[direction]["area"] == pytest.approx(0.25 * 2.21e-9 + 0.75 * 2.41e-9, abs=1e-12)
+        assert edges[direction]["delay"] == pytest.approx(2.4e-9 + 20e-12 / 3, abs=1e-12)
+
+
+def test_dac_half_step_from_the_operating_point_is_left_out():
+    period = 4e-9
+    time = np.linspace(0, 40e-9, 40001)
+    clock_edges = np.arange(0.5e-9, 40e-9, period)
+    bits = np.where(np.arange(clock_edges.size + 1) % 2 == 0, 1, -1)
+    steps = {1: [(2.4e-9, 100e-12, 1.0)], -1: [(2.4e-9, 100e-12, 1.0)]}
+    differential = dac_train(time, np.concatenate([[clock_edges[0] - period], clock_edges]), bits, steps)
+    # From the operating point both nodes sit together until the first bit is latched, in the
+    # window of the step after the first clock edge.
+    differential = np.where(time < 1.9e-9, 0.0, differential)
+    differential = np.where((time >= 1.9e-9) & (time < 2.0e-9), -0.8 * (time - 1.9e-9) / 100e-12, differential)
+    edges = params.dac_edges(time, differential, clock_edges, period, rising_bit=-1)
+    for direction in ("rise", "fall"):
+        assert edges[direction]["area"] == pytest.approx(2.45e-9, abs=1e-12)
+        assert edges[direction]["edge"] == pytest.approx(80e-12, abs=1e-12)
+
+
+def test_dac_edges_need_steps_of_both_directions():
+    period = 4e-9
+    time = np.linspace(0, 40e-9, 40001)
+    clock_edges = np.arange(0.5e-9, 40e-9, period)
+    bits = np.array([1] * 4 + [-1] * 6)
+    differential = dac_train(time, clock_edges, bits, {1: [(2.4e-9, 100e-12, 1.0)], -1: [(2.4e-9, 100e-12, 1.0)]})
+    with pytest.raises(ParamsError):
+        params.dac_edges(time, differential, clock_edges, period, rising_bit=-1)
+
+
 def test_gain_bandwidth_and_capacitance():
     frequency = np.logspace(3, 10, 71)
     gain = 1000 / (1 + 1j * frequency / 1e5)

@@ -1,5 +1,6 @@
 """Bit density, power and chopping edges of one dc run of tb/modulator.sp."""
 
+import json
 import os
 import re
 import sys
@@ -13,7 +14,7 @@ from zinchop import loop, params, replay
 
 COUNTED_PERIODS = 208
 FRAME_PERIODS = 26
-CHOP_PHASES = ("v(xdut.cha)", "v(xdut.chb)", "v(xdut.chc)")
+CHOP_PHASES = replay.CHOP_PHASES
 SUM_NODES = ("v(xdut.xcmp.cp)", "v(xdut.xcmp.cn)")
 STATE_NODES = ("v(xdut.v2p)", "v(xdut.v2n)")
 VIRTUAL_GROUNDS = ("v(xdut.vx1p)", "v(xdut.vx1n)")
@@ -129,6 +130,29 @@ def virtual_ground_levels(time, differential, bits, falling, period):
     return float(np.mean(means[bits > 0])), float(np.mean(means[bits < 0]))
 
 
+def chop_instants(time, phases, vdd, start, stop):
+    """Times in [start, stop] where any chopping phase crosses vdd/2, by linear interpolation."""
+    instants = []
+    for values in phases:
+        above = values > vdd / 2
+        index = np.flatnonzero(above[1:] != above[:-1])
+        share = (vdd / 2 - values[index]) / (values[index + 1] - values[index])
+        instants.append(time[index] + share * (time[index + 1] - time[index]))
+    instants = np.sort(np.concatenate(instants))
+    instants = instants[(instants >= start) & (instants <= stop)]
+    if instants.size == 0:
+        raise MeasureError("no chopping phase crosses mid-supply in the counted window")
+    return instants
+
+
+def virtual_ground_excursions(time, differential, instants, start, stop):
+    """Largest |vx1p - vx1n| over [start, stop], and its RMS at the chopping instants."""
+    inside = (time >= start) & (time <= stop)
+    peak = float(np.max(np.abs(differential[inside])))
+    at_chop = sample(time, differential, instants)
+    return peak, float(np.sqrt(np.mean(at_chop ** 2)))
+
+
 def figures(folder, block=None):
     """The run's figures; with block parameters, also the model's replay of the window."""
     setup = read_setup(os.path.join(folder, "dc_setup.txt"))
@@ -172,20 +196,25 @@ def figures(folder, block=None):
 
     virtual_ground = table[VIRTUAL_GROUNDS[0]] - table[VIRTUAL_GROUNDS[1]]
     vx1_high, vx1_low = virtual_ground_levels(time, virtual_ground, bits, falling, setup["tper"])
+    instants = chop_instants(time, [table[name] for name in CHOP_PHASES], vdd, start, stop)
+    vx1_peak, vx1_chop = virtual_ground_excursions(time, virtual_ground, instants, start, stop)
 
     counts = edges_per_period(time, [table[name] for name in CHOP_PHASES], edges, vdd)
     agreement = {}
     if block is not None:
-        result, transistor_v2, _ = replay.replay(block, table, edges, setup["tper"], vdd, mean_input)
+        result, transistor_v2 = replay.replay(block, table, edges, setup["tper"], vdd, mean_input)
         model_mean = float(np.mean(result.bits))
         ratio = replay.v2_swing_ratio(result.v2, transistor_v2)
         if abs(ratio - 1) > replay.V2_SWING_LIMIT:
             raise MeasureError(f"v2_swing_ratio = {ratio:.3g}: v2 of the model's replay and of the "
                                f"transistors differ by more than {replay.V2_SWING_LIMIT * 100:g} % in "
                                "peak-to-peak swing, so the replay and the circuit run different loops")
+        tracked_model, tracked_transistor = replay.tracking_replay(block, table, edges, setup["tper"], vdd,
+                                                                   mean_input)
         agreement = {
             "agree_fs": abs(model_mean - bit_mean),
             "model_bit_mean": model_mean,
+            "track_v2": replay.track_v2(tracked_model, tracked_transistor),
             "v2_swing_ratio": ratio,
             "model_clipped_edges": result.clipped,
         }
@@ -201,6 +230,8 @@ def figures(folder, block=None):
         "vx1_bit_high_mv": vx1_high * 1e3,
         "vx1_bit_low_mv": vx1_low * 1e3,
         "vx1_dac_step_mv": (vx1_high - vx1_low) * 1e3,
+        "vx1_peak_mv": vx1_peak * 1e3,
+        "vx1_chop_mv": vx1_chop * 1e3,
         "v2_peak_mv": float(np.max(np.abs(state[inside]))) * 1e3,
         "chop_edges_min": worst(counts, largest=False),
         "chop_edges_max": worst(counts, largest=True),
@@ -237,7 +268,8 @@ def main():
             environment = {"SIGNOFF_HEADER": header_of(folder), "SIGNOFF_NETLIST": os.path.abspath(os.path.join(folder, "cells.spice")),
                            "SIGNOFF_DIR": blocks} | {name: os.environ.get(name, "") for name in (
                                "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_SEED")}
-            block = params.measure(Path.cwd(), environment, timing=False)
+            block = params.measure(Path.cwd(), environment)
+            (Path(blocks) / "params.json").write_text(json.dumps(block) + "\n")
         result = figures(folder, block)
     except (MeasureError, params.ParamsError, loop.ModelError) as error:
         print(f"dc_post: {error}", file=sys.stderr)

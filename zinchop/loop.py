@@ -10,7 +10,7 @@ period is one matrix product with inputs held (errors) or ramped (input signal, 
     v1                = -A1(s) (vx + e1)
     v2                = H2(s) (v1 + vd2 R2/Rd2 + n2)
     vc                = (Rb v2 - Ra vd2) / (Ra + Rb),   bit = sign(vc) at the rising edge
-    vd1 = -L1 bit,    vd2 = +L2 bit,   each moving on a straight edge around the measured delay
+    vd1 = -L1 bit,    vd2 = +L2 bit,   each moving on a straight edge of its own for each direction
 
 A1 is OTA1's loaded gain, measured in situ as -v1/vx, with the feedthrough of C1 that it shows
 past its own bandwidth. H2 is the second integrator's whole transfer v2/v1, measured in situ:
@@ -19,9 +19,10 @@ both inputs of the second integrator reach its virtual ground through resistors 
 
 The events of a period are, from the rising clock edge at the pin: the comparator decision,
 the chopping edge of the one path that flips in that period (its gates swap between vx1p and
-vx1n and dump their charge into vx), and the DAC edge. e1 holds each path's chopped offset and
-noise, OTA1's unchopped offset and noise; n2 carries OTA2's noise and the second stage's
-resistor noise, referred to its input, and the input noise the first stage's resistors.
+vx1n and dump their charge into vx), and the edges of the two DACs, each at its own time for
+each direction of the bit. e1 holds each path's chopped offset and noise, OTA1's unchopped
+offset and noise; n2 carries OTA2's noise and the second stage's resistor noise, referred to
+its input, and the input noise the first stage's resistors.
 """
 
 import functools
@@ -42,6 +43,10 @@ PATHS = ("a", "b", "c")
 # inputs of the state-space model
 VIN, VD1, VD2, E1, E2, N2 = range(6)
 INPUTS = 6
+
+# directions of the bit, as the DAC edges are measured
+RISE, FALL = 0, 1
+DIRECTIONS = ("rise", "fall")
 
 # inputs of one period, q
 Q_VIN = 0
@@ -95,12 +100,20 @@ def fit_response(freq, gain, through=0.0, orders=FIT_ORDERS, limit=FIT_LIMIT_HZ,
     one set of parameters share them."""
     freq = np.ascontiguousarray(freq, dtype=float)
     gain = np.ascontiguousarray(gain, dtype=complex)
-    return _fits(freq.tobytes(), gain.tobytes(), float(through), tuple(orders), float(limit), direct)
+    fit = _fits(freq.tobytes(), gain.tobytes(), float(through), tuple(orders), float(limit), direct)
+    if isinstance(fit, ModelError):
+        raise ModelError(str(fit))
+    return fit
 
 
 @functools.lru_cache(maxsize=16)
 def _fits(freq, gain, through, orders, limit, direct):
-    return fit_once(np.frombuffer(freq), np.frombuffer(gain, dtype=complex), through, orders, limit, direct)
+    # A refusal is kept as well, because the second integrator is tried at falling limits and
+    # each refused fit costs about a second.
+    try:
+        return fit_once(np.frombuffer(freq), np.frombuffer(gain, dtype=complex), through, orders, limit, direct)
+    except ModelError as refusal:
+        return refusal
 
 
 def fit_once(freq, gain, through=0.0, orders=FIT_ORDERS, limit=FIT_LIMIT_HZ, direct=True):
@@ -306,6 +319,8 @@ class Options:
     noise_scale: float = 1.0
     mismatch_scale: float = 1.0
     seed: int = 1
+    # white noise at the input pins (V/rtHz, differential), as from a source; no bench sets it
+    input_noise: float = 0.0
 
 
 @dataclass
@@ -399,19 +414,39 @@ class Loop:
         self.cg, self.path_offset, self.chop_delay = cg, offset, chop
         self.load_offset = value("paths", "load_offset") * options.mismatch_scale if options.offsets else 0.0
 
-        # DAC
-        self.dac_delay = value("dac", "delay")
-        self.dac_ramp = value("dac", "edge") / 0.8
+        # DAC levels
         self.level1 = value("dac", "level1")
         self.level2 = value("dac", "level2")
-        self.dac_offset1 = self.dac_offset2 = 0.0
+        self.dac_offset1 = 0.0
         if options.dac_asymmetry and "level1_pos" in self.params.get("dac", {}):
             self.level1 = (value("dac", "level1_pos") + value("dac", "level1_neg")) / 2
             self.dac_offset1 = options.mismatch_scale * (value("dac", "level1_pos") - value("dac", "level1_neg")) / 2
-        start, stop = self.dac_delay - self.dac_ramp / 2, self.dac_delay + self.dac_ramp / 2
-        if not (0 < chop.max() < start and stop < PERIOD):
-            raise ModelError(f"events out of order: chopping at {chop.max() * 1e9:.2f} ns, "
-                             f"DAC edge {start * 1e9:.2f} to {stop * 1e9:.2f} ns in a {PERIOD * 1e9:.3f} ns period")
+
+        # DAC edges, one straight ramp for each DAC and each direction of the bit. The ramp is
+        # centred on the edge's area time, so that it moves the same charge as the measured
+        # edge, and is as wide as its 10-90 % time over 0.8.
+        skew = options.mismatch_scale if options.dac_asymmetry else 0.0
+        self.edges = {}
+        for dac in (1, 2):
+            if f"area{dac}_rise" in self.params.get("dac", {}):
+                centres = np.array([value("dac", f"area{dac}_{direction}") for direction in DIRECTIONS])
+                widths = np.array([value("dac", f"edge{dac}_{direction}") for direction in DIRECTIONS]) / 0.8
+            else:
+                centres = np.full(2, value("dac", "delay"))
+                widths = np.full(2, value("dac", "edge") / 0.8)
+            centres, widths = (np.mean(item) + skew * (item - np.mean(item)) for item in (centres, widths))
+            self.edges[dac] = [(centre - width / 2, centre + width / 2) for centre, width in zip(centres, widths)]
+        if "area1_rise" not in self.params.get("dac", {}):
+            self.notes.append("params holds no DAC edges per direction, so both DACs take DAC1's mean "
+                              "delay and edge in both directions")
+        # the input signal is sampled at DAC1's mean edge, which no direction moves
+        self.signal_edge = tuple(np.mean([self.edges[1][RISE], self.edges[1][FALL]], axis=0))
+        starts = [start for dac in (1, 2) for start, _ in self.edges[dac]]
+        stops = [stop for dac in (1, 2) for _, stop in self.edges[dac]]
+        if not (0 < chop.max() < min(starts) and max(stops) < PERIOD):
+            raise ModelError(f"events out of order: chopping at {chop.max() * 1e9:.2f} ns, DAC edges "
+                             f"{min(starts) * 1e9:.2f} to {max(stops) * 1e9:.2f} ns in a "
+                             f"{PERIOD * 1e9:.3f} ns period")
 
         self._state_space()
         self._segments()
@@ -512,48 +547,57 @@ class Loop:
         block[size:size + INPUTS, size + INPUTS:] = np.eye(INPUTS)
         return expm(block)[:size, :]
 
-    def _segments(self):
-        """Each path's whole period as one affine map, x(T) = M x(0) + H q.
+    def _inputs(self, time, chopped, samples, edges):
+        """The inputs u at one time of the period as a map of q, for one path's signal samples
+        and one direction's DAC edges; chopped tells whether the chopping edge has passed."""
+        u = np.zeros((INPUTS, QUANTITIES))
+        u[VIN, Q_VIN:Q_VIN + len(samples)] = [np.interp(time, samples, weight) for weight in np.eye(len(samples))]
+        for row, level, (start, stop) in ((VD1, -self.level1, edges[0]), (VD2, self.level2, edges[1])):
+            moved = np.clip((time - start) / (stop - start), 0.0, 1.0)
+            u[row, Q_OLD], u[row, Q_NEW] = level * (1 - moved), level * moved
+        u[VD1, Q_ONE] = self.dac_offset1
+        u[E1, Q_ERROR_AFTER if chopped else Q_ERROR_BEFORE] = 1
+        u[E2, Q_ERROR2] = 1
+        u[N2, Q_NOISE2] = 1
+        return u
 
-        q holds the period's inputs: the input signal at the five stretch boundaries, the old and
+    def _segments(self):
+        """Each path's whole period as one affine map, x(T) = M x(0) + H q, for each direction
+        of the bit.
+
+        q holds the period's inputs: the input signal at five instants (the period's start, the
+        chopping edge, the start and the end of DAC1's mean edge, the period's end), the old and
         the new bit, OTA1's error before and after the chopping edge, OTA2's error, the second
-        stage's resistor noise, the gates' sampled noise and a constant 1.
+        stage's resistor noise, the gates' sampled noise and a constant 1. Every input is a
+        straight line between the breakpoints, so each stretch is exact. M and every column of
+        H but the two bits' are the same in both directions.
         """
-        start = self.dac_delay - self.dac_ramp / 2
-        stop = self.dac_delay + self.dac_ramp / 2
         vx = self.index["vx"]
         self.times, self.maps = {}, {}
-        for k, delay in enumerate(self.chop_delay):
-            times = (0.0, delay, start, stop, PERIOD)
-            matrix = np.eye(self.size)
-            drive = np.zeros((self.size, QUANTITIES))
-            for stretch in range(4):
-                held, ramped = np.zeros((INPUTS, QUANTITIES)), np.zeros((INPUTS, QUANTITIES))
-                held[VIN, Q_VIN + stretch] = 1
-                ramped[VIN, Q_VIN + stretch + 1] = 1
-                ramped[VIN, Q_VIN + stretch] = -1
-                bit = Q_NEW if stretch == 3 else Q_OLD
-                held[VD1, bit], held[VD1, Q_ONE] = -self.level1, self.dac_offset1
-                held[VD2, bit] = self.level2
-                if stretch == 2:
-                    ramped[VD1, Q_NEW], ramped[VD1, Q_OLD] = -self.level1, self.level1
-                    ramped[VD2, Q_NEW], ramped[VD2, Q_OLD] = self.level2, -self.level2
-                held[E1, Q_ERROR_BEFORE if stretch == 0 else Q_ERROR_AFTER] = 1
-                held[E2, Q_ERROR2] = 1
-                held[N2, Q_NOISE2] = 1
-                step = self._discrete(times[stretch + 1] - times[stretch])
-                phi, gamma_held, gamma_ramp = (step[:, :self.size], step[:, self.size:self.size + INPUTS],
-                                               step[:, self.size + INPUTS:])
-                matrix = phi @ matrix
-                drive = phi @ drive + gamma_held @ held + gamma_ramp @ ramped
-                if stretch == 0:
-                    # the flipping path's gates swap sides and share their charge with vx
-                    share = np.eye(self.size)
-                    share[vx, vx] = 1 - 2 * self.cg[k] / self.node_capacitance
-                    matrix, drive = share @ matrix, share @ drive
-                    drive[vx, Q_GATES] += 1
-            self.times[k] = times
-            self.maps[k] = (matrix, drive)
+        for k, chop in enumerate(self.chop_delay):
+            samples = (0.0, chop, *self.signal_edge, PERIOD)
+            for direction in (RISE, FALL):
+                edges = (self.edges[1][direction], self.edges[2][direction])
+                breaks = np.unique(np.concatenate([samples, *edges]))
+                matrix = np.eye(self.size)
+                drive = np.zeros((self.size, QUANTITIES))
+                for begin, end in zip(breaks[:-1], breaks[1:]):
+                    chopped = begin >= chop
+                    held = self._inputs(begin, chopped, samples, edges)
+                    ramped = self._inputs(end, chopped, samples, edges) - held
+                    step = self._discrete(end - begin)
+                    phi, gamma_held, gamma_ramp = (step[:, :self.size], step[:, self.size:self.size + INPUTS],
+                                                   step[:, self.size + INPUTS:])
+                    matrix = phi @ matrix
+                    drive = phi @ drive + gamma_held @ held + gamma_ramp @ ramped
+                    if end == chop:
+                        # the flipping path's gates swap sides and share their charge with vx
+                        share = np.eye(self.size)
+                        share[vx, vx] = 1 - 2 * self.cg[k] / self.node_capacitance
+                        matrix, drive = share @ matrix, share @ drive
+                        drive[vx, Q_GATES] += 1
+                self.maps[k, direction] = (matrix, drive)
+            self.times[k] = samples
 
     # simulation
 
@@ -594,19 +638,25 @@ class Loop:
             noise["ota2"] = scale * noise_sequence(freq, shaped(parts["ota2"]), periods, rng)
             if options.ota_noise:
                 noise["kt_c"] = scale
+        if options.input_noise:
+            source = np.sqrt(options.input_noise ** 2 * SAMPLE_RATE / 2)
+            noise["input"] = noise["input"] + scale * source * rng.standard_normal(periods)
         return noise
 
-    def run(self, periods, signal, start=None, bits_before=1, chop_states=None, chop_before=None, first_period=0):
+    def run(self, periods, signal, start=None, bits_before=1, chop_states=None, chop_before=None, first_period=0,
+            seed=None, forced_bits=None):
         """Simulate `periods` clock periods.
 
         signal(t) gives the differential input in V at any array of times (t = 0 is the first
-        rising edge). start optionally sets vm, vx, v1 and v2 at that edge. chop_states, if
+        rising edge). start optionally sets vm, vx, v1 and v2 at that edge, and OTA1's and the
+        second integrator's internal states (ota1_state, int2_state). chop_states, if
         given, is an array (periods, 3) of path states after each period's edge (1 = swapped),
         otherwise the generator's sequence from a frame start is used; chop_before then gives
-        the states before the first period.
+        the states before the first period. seed, if given, replaces the options' noise seed.
+        forced_bits, if given, replaces the comparator's decision at each edge.
         """
         options = self.options
-        rng = np.random.default_rng(options.seed)
+        rng = np.random.default_rng(options.seed if seed is None else seed)
         noise = self._noise(periods, rng)
         index = self.index
         z1, z2 = index["z1"], index["z2"]
@@ -620,6 +670,11 @@ class Loop:
             x[z1] = c1o * (start.get("v1", 0.0) + d1 * x[index["vx"]]) / (c1o @ c1o)
             level_v1 = self.v1_row @ x
             x[z2] = c2o * (start.get("v2", 0.0) - d2 * level_v1) / (c2o @ c2o)
+            # internal states of OTA1 and the second integrator, where the caller knows them
+            if "ota1_state" in start:
+                x[z1] = start["ota1_state"]
+            if "int2_state" in start:
+                x[z2] = start["int2_state"]
 
         if chop_states is None:
             sequence = np.array(chopping.states(first_period + periods))[first_period:]
@@ -656,10 +711,10 @@ class Loop:
         driven = np.empty((periods, self.size))
         for k in range(3):
             chosen = flips == k
-            driven[chosen] = quantities[chosen] @ self.maps[k][1].T
-        matrices = [self.maps[k][0] for k in range(3)]
-        old_columns = [self.maps[k][1][:, Q_OLD] for k in range(3)]
-        new_columns = [self.maps[k][1][:, Q_NEW] for k in range(3)]
+            driven[chosen] = quantities[chosen] @ self.maps[k, RISE][1].T
+        matrices = [self.maps[k, RISE][0] for k in range(3)]
+        old_columns = [[self.maps[k, direction][1][:, Q_OLD] for direction in (RISE, FALL)] for k in range(3)]
+        new_columns = [[self.maps[k, direction][1][:, Q_NEW] for direction in (RISE, FALL)] for k in range(3)]
 
         # v1, v2 and vx read from the states in one product
         outputs = np.zeros((3, self.size))
@@ -682,11 +737,15 @@ class Loop:
             levels = outputs @ x
             levels[1] += through * bit
             new_bit = 1.0 if share * levels[1] - direct * bit > 0 else -1.0
+            if forced_bits is not None:
+                new_bit = float(forced_bits[n])
             bits[n] = new_bit
             read[n] = levels
 
+            # the DACs take the edges of the bit's direction; a bit that stays takes either
             k = flips[n]
-            x = matrices[k] @ x + (driven[n] + old_columns[k] * bit + new_columns[k] * new_bit)
+            direction = RISE if new_bit > 0 else FALL
+            x = matrices[k] @ x + (driven[n] + old_columns[k][direction] * bit + new_columns[k][direction] * new_bit)
             bit = new_bit
 
             # each OTA output held at its swing, checked at the clock edge
@@ -704,10 +763,10 @@ class Loop:
         return Result(bits, v1, v2, vx, clipped, list(self.notes))
 
 
-def tone(amplitude_fs, frequency):
-    """A differential sine input of the given amplitude in FS."""
+def tone(amplitude_fs, frequency, phase=0.0):
+    """A differential sine input of the given amplitude in FS, starting at the given phase (rad)."""
     peak = amplitude_fs * FULL_SCALE
-    return lambda t: peak * np.sin(2 * np.pi * frequency * t)
+    return lambda t: peak * np.sin(2 * np.pi * frequency * t + phase)
 
 
 def constant(volts):

@@ -1,11 +1,21 @@
 """Model figures at one corner: SNDR with its budget, the folded interferer, and the sweeps.
 
     python -m zinchop.model sndr          the sndr rows and the in-band budget
-    python -m zinchop.model fold          the fold rows (one mismatch sample)
+    python -m zinchop.model fold          the fold rows and the SNDR (one mismatch sample)
     python -m zinchop.model interferer    the interferer sweep near fs/13 and fs/26
 
 Every run first simulates the blocks at the signoff corner (zinchop.params), so each figure
 is a model estimate on parameters from the transistors of that same run.
+
+The SNDR is the mean over RECORDS records of RECORD_PERIODS periods each, which differ in noise
+seed (drawn from the run's seed) and in the tone's start phase (spread evenly over its period),
+printed with the worst record and the spread. The budget's lines are measured over the same
+records. A record is half the length of the fold bench's, to keep the eight records of each
+line within CI's time, and no shorter: the window spreads DC over bins 0 to 3, which stay
+below 20 kHz only from 2^15 periods on, and an unchopped offset would otherwise count as
+in-band error. The tone sits on the odd bin 31 of 2^15 periods, 196.8 kHz. The spectrum leaves
+out four bins on either side of the tone, 3 % of the band at this length, so a white source
+reads about 0.14 dB low.
 """
 
 import argparse
@@ -14,11 +24,17 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# The loop's matrices are a few states wide, where more BLAS threads only spin, so one thread
+# is set before numpy loads.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from zinchop import budget, loop, params, spectrum
+import numpy as np  # noqa: E402
+
+from zinchop import budget, loop, params, spectrum  # noqa: E402
 
 PERIODS = 2 ** 16
+RECORD_PERIODS = 2 ** 15
+RECORDS = budget.RECORDS
 TONE_HZ = 200e3
 AMPLITUDE_FS = 0.5  # -6 dBFS
 FOLD_OFFSET_HZ = 0.3e6
@@ -41,25 +57,47 @@ def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""))
 
 
+def tone_records(values, options):
+    """The model over the SNDR records, with this run's seeds."""
+    frequency = spectrum.coherent(TONE_HZ, loop.SAMPLE_RATE, RECORD_PERIODS)
+    return budget.records(values, options, RECORD_PERIODS, frequency, budget.seeds(seed(), RECORDS))
+
+
+def report_sndr(figures):
+    report("sndr_db", figures.sndr_db)
+    report("sndr_db_worst", figures.sndr_db_worst)
+    report("sndr_db_sigma", figures.sndr_db_sigma)
+
+
+def report_budget(lines):
+    """The floor, each resolved line, a note for each line that the floor hides, and their sum."""
+    report("budget_quantization_dbfs", lines.floor.error_dbfs)
+    for line in lines.lines:
+        if line.dbfs is None:
+            print(f"note: {line.note}")
+        else:
+            report(f"budget_{line.name}_dbfs", line.dbfs)
+    report("budget_sum_dbfs", lines.sum_dbfs)
+
+
 def sndr(values):
-    frequency = spectrum.coherent(TONE_HZ, loop.SAMPLE_RATE, PERIODS)
-    figure, signal_dbfs, error_dbfs, result = budget.inband(values, loop.Options(seed=seed()), PERIODS, frequency)
-    lines, below, total = budget.lines(values, PERIODS, frequency, seed())
+    full = tone_records(values, loop.Options(seed=seed()))
+    frequency = spectrum.coherent(TONE_HZ, loop.SAMPLE_RATE, RECORD_PERIODS)
+    lines = budget.lines(values, RECORD_PERIODS, frequency, budget.seeds(seed(), RECORDS))
     print("note: model estimate from block simulations at this corner; noise enters as seeded sequences")
-    for note in result.notes:
+    print(f"note: SNDR and budget over {RECORDS} records of {RECORD_PERIODS} periods, tone at "
+          f"{frequency / 1e3:.1f} kHz with its start phase spread over a period")
+    for note in full.notes:
         print(f"note: {note}")
-    report("sndr_db", figure)
-    report("signal_dbfs", signal_dbfs)
-    report("inband_error_dbfs", error_dbfs)
-    for name, value in lines.items():
-        report(f"budget_{name}_dbfs", value)
-        if below.get(name):
-            print(f"note: budget line {name} is an upper bound, scaled up it did not lift the floor")
-    report("budget_total_dbfs", total)
-    report("budget_sndr_db", signal_dbfs - total)
-    report("clipped_edges", result.clipped)
-    report("v1_peak_v", float(np.max(np.abs(result.v1))))
-    report("v2_peak_v", float(np.max(np.abs(result.v2))))
+    report_sndr(full)
+    report("signal_dbfs", full.signal_dbfs)
+    report("inband_error_dbfs", full.error_dbfs)
+    report_budget(lines)
+    report("budget_gap_db", lines.sum_dbfs - full.error_dbfs)
+    report("budget_sndr_db", full.signal_dbfs - lines.sum_dbfs)
+    report("clipped_edges", full.clipped)
+    report("v1_peak_v", full.v1_peak)
+    report("v2_peak_v", full.v2_peak)
 
 
 def folded(values, offset, near):
@@ -83,9 +121,12 @@ def folded(values, offset, near):
 
 def fold(values):
     figures = folded(values, FOLD_OFFSET_HZ, loop.SAMPLE_RATE / 13)
-    print("note: model estimate, path mismatch from this run's mismatch sample of the block decks")
+    print("note: model estimate, path and DAC mismatch from this run's mismatch sample of the block decks")
     for name, value in figures.items():
         report(name, value)
+    print(f"note: sndr_db with this sample's mismatch, over {RECORDS} records of {RECORD_PERIODS} periods as "
+          "in the sndr bench")
+    report_sndr(tone_records(values, loop.Options(seed=seed())))
 
 
 def interferer(values):

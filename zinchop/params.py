@@ -28,6 +28,10 @@ differential quantity.
 | chop.a/b/c | delay from the 50 % point of the rising CLK pin edge to the crossing of the path's phases (s) |
 | dac.delay | delay from the rising CLK pin edge to the zero crossing of d1p - d1n (s) |
 | dac.edge | 10 % to 90 % time of the d1p - d1n step (s) |
+| dac.delay1_rise, delay1_fall | dac.delay for the bit rising (DOUT going high, d1p - d1n falling) and falling alone (s) |
+| dac.edge1_rise, edge1_fall | dac.edge for each direction of the bit alone (s) |
+| dac.area1_rise, area1_fall | area time of the d1p - d1n step for each direction: the integral of (ideal step at the rising CLK pin edge - step) over the step's height, the delay of the ideal step that moves the same charge (s) |
+| dac.delay2_*, edge2_*, area2_* | the same for d2p - d2n, which rises with the bit (s) |
 | dac.level1, level2 | settled DAC1 and DAC2 node levels, differential peak, the mean of both signs (V) |
 | dac.level1_pos, level1_neg, ... | the same for the positive and the negative bits alone, as magnitudes (V) |
 | noise.freq | frequency grid of the noise spectra, 1 kHz to 100 MHz (Hz) |
@@ -86,6 +90,8 @@ COMMON_MODE_LIMITS = {"cm_error_v1": 0.05, "cm_error_v2": 0.1}
 BALANCE_LIMIT = 1e-3  # V, differential output left by the slow servos
 POWER_UP_DRIFT = 0.02  # V, pin voltages at the end of power-up against the held point
 NOISE_SUM_TOLERANCE = 0.01
+
+SETTLED = 0.05  # share of the DAC level within which a step must start and end
 
 CAP_FREQUENCY = 1e8
 GBW_FREQUENCY = 1e7
@@ -487,25 +493,65 @@ def chop_delays(time, drive, clock_edges, vdd):
     return times - preceding(clock_edges, times)
 
 
-def dac_timing(time, differential, clock_edges, period):
-    """Delay and 10-90 % edge of a DAC node pair, averaged over its changes of state."""
+def dac_steps(time, differential, clock_edges, period):
+    """Each change of state of a DAC node pair: its sign, its delay from the preceding rising
+    clock edge, its 10-90 % edge and its area time.
+
+    The area time is the integral of the difference between an ideal step at the clock edge
+    and the measured step, over the step's height: the delay of the ideal step that moves the
+    same charge. Each step is read within 0.4 of a period on either side of its zero crossing,
+    and a step that does not start and end within SETTLED of the median level is left out:
+    from the operating point the DAC nodes start at zero and make a half step in the first
+    period.
+    """
     changes = full_swings(time, differential, 0.5 * np.max(np.abs(differential)))
     changes = changes[changes > clock_edges[0] + 0.5 * period]
-    if changes.size < 4:
-        raise ParamsError(f"the DAC changed {changes.size} times, too few to time it")
-    delays, edges = [], []
-    for change in changes:
-        start = np.interp(change - 0.4 * period, time, differential)
-        end = np.interp(change + 0.4 * period, time, differential)
-        window = (time > change - 0.4 * period) & (time < change + 0.4 * period)
+    if not changes.size:
+        return np.zeros((0, 4))
+    starts = np.interp(changes - 0.4 * period, time, differential)
+    ends = np.interp(changes + 0.4 * period, time, differential)
+    level = np.median(np.abs(np.concatenate([starts, ends])))
+    settled = (np.abs(np.abs(starts) / level - 1) < SETTLED) & (np.abs(np.abs(ends) / level - 1) < SETTLED)
+    steps = []
+    for change, start, end in zip(changes[settled], starts[settled], ends[settled]):
+        before, after = change - 0.4 * period, change + 0.4 * period
+        window = (time > before) & (time < after)
         step = end - start
         rise = crossings(time[window], differential[window], start + 0.1 * step)
         fall = crossings(time[window], differential[window], start + 0.9 * step)
         if rise.size != 1 or fall.size != 1:
             raise ParamsError(f"the DAC step at {change * 1e9:.3f} ns is not monotonic")
-        edges.append(fall[0] - rise[0])
-        delays.append(change - preceding(clock_edges, np.array([change]))[0])
-    return float(np.mean(delays)), float(np.mean(edges))
+        clock = preceding(clock_edges, np.array([change]))[0]
+        inside = np.concatenate([[before], time[window], [after]])
+        values = np.concatenate([[start], differential[window], [end]])
+        area_time = before - clock + np.trapezoid((end - values) / step, inside)
+        steps.append((np.sign(step), change - clock, fall[0] - rise[0], area_time))
+    return np.array(steps).reshape(-1, 4)
+
+
+def dac_timing(time, differential, clock_edges, period):
+    """Delay and 10-90 % edge of a DAC node pair, averaged over its changes of state."""
+    steps = dac_steps(time, differential, clock_edges, period)
+    if len(steps) < 4:
+        raise ParamsError(f"the DAC changed {len(steps)} times, too few to time it")
+    return float(np.mean(steps[:, 1])), float(np.mean(steps[:, 2]))
+
+
+def dac_edges(time, differential, clock_edges, period, rising_bit):
+    """Delay, 10-90 % edge and area time of a DAC node pair for each direction of the bit.
+
+    rising_bit is the sign of the pair's step when the bit rises (-1 for DAC1, +1 for DAC2).
+    Returns {"rise": {"delay", "edge", "area"}, "fall": {...}}, each the mean of its steps.
+    """
+    steps = dac_steps(time, differential, clock_edges, period)
+    edges = {}
+    for direction, sign in (("rise", rising_bit), ("fall", -rising_bit)):
+        chosen = steps[steps[:, 0] == sign]
+        if len(chosen) < 2:
+            raise ParamsError(f"the DAC moved {len(chosen)} times with the bit's {direction}, too few to time it")
+        edges[direction] = {"delay": float(np.mean(chosen[:, 1])), "edge": float(np.mean(chosen[:, 2])),
+                            "area": float(np.mean(chosen[:, 3]))}
+    return edges
 
 
 def settled_levels(time, differential, sample_times):
@@ -770,10 +816,13 @@ def measure_modulator(runner, vdd):
     d1 = table["v(xdut.d1p)"] - table["v(xdut.d1n)"]
     d2 = table["v(xdut.d2p)"] - table["v(xdut.d2n)"]
     delay, edge = dac_timing(time, d1, clock_edges, period)
+    dac = {"delay": delay, "edge": edge}
+    for number, values, rising_bit in ((1, d1, -1), (2, d2, 1)):
+        for direction, figures in dac_edges(time, values, clock_edges, period, rising_bit).items():
+            dac |= {f"{name}{number}_{direction}": value for name, value in figures.items()}
     # each bit is settled just before the next falling edge, which is where it may change
     samples = clock_edges[1:] + 0.5 * period - 0.1e-9
     samples = samples[samples < time[-1]]
-    dac = {"delay": delay, "edge": edge}
     for name, values in (("level1", d1), ("level2", d2)):
         positive, negative = settled_levels(time, values, samples)
         dac |= {name: 0.5 * (positive + negative), f"{name}_pos": positive, f"{name}_neg": negative}
@@ -857,6 +906,13 @@ def figures(params):
         out[f"chop_{path}_delay_ps"] = params["chop"][path] * 1e12
     out["dac_delay_ns"] = params["dac"]["delay"] * 1e9
     out["dac_edge_ps"] = params["dac"]["edge"] * 1e12
+    for number in (1, 2):
+        for direction in ("rise", "fall"):
+            out[f"dac{number}_{direction}_delay_ns"] = params["dac"][f"delay{number}_{direction}"] * 1e9
+            out[f"dac{number}_{direction}_area_ns"] = params["dac"][f"area{number}_{direction}"] * 1e9
+            out[f"dac{number}_{direction}_edge_ps"] = params["dac"][f"edge{number}_{direction}"] * 1e12
+        out[f"dac{number}_area_skew_ps"] = (params["dac"][f"area{number}_rise"]
+                                            - params["dac"][f"area{number}_fall"]) * 1e12
     for name in ("level1", "level1_pos", "level1_neg", "level2", "level2_pos", "level2_neg"):
         out[f"dac_{name}_v"] = params["dac"][name]
     for key in ("ota1_chopped", "ota1_unchopped", "ota2"):

@@ -1,0 +1,189 @@
+import importlib.util
+import math
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+from zinchop import loop
+from zinchop.measure import MeasureError
+
+TESTS = pathlib.Path(__file__).resolve().parent
+CASE = TESTS / "cases" / "spectrum_short"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+tool = load("transistor_spectrum", TESTS.parent / "tools" / "transistor_spectrum.py")
+
+# The short case: 4 periods of warm-up, 16 counted, with these bits on DOUT from each falling edge,
+# one chopping edge a period with vx1p - vx1n at +-2 mV around it, and single points of the
+# integrator states placed inside and outside the counted window.
+CASE_BITS = [1, 1, -1, 1, -1, -1, 1, -1, 1, 1, 1, -1, -1, 1, -1, 1]
+
+
+def modulate(signal):
+    """A plain second-order delta-sigma loop, for records with known content."""
+    first = second = 0.0
+    bits = np.empty(signal.size)
+    for index, value in enumerate(signal):
+        bit = 1.0 if second >= 0 else -1.0
+        bits[index] = bit
+        first += 0.5 * (value - bit)
+        second += 0.5 * (first - bit)
+    return bits
+
+
+def tone_record(hd2_dbc=None, hd3_dbc=None, size=4096, tone_bin=3, phase=0.7):
+    angle = 2 * np.pi * tone_bin * np.arange(size) / size + phase
+    signal = 0.5 * np.sin(angle)
+    if hd2_dbc is not None:
+        signal += 0.5 * 10 ** (hd2_dbc / 20) * np.sin(2 * angle + 1.0)
+    if hd3_dbc is not None:
+        signal += 0.5 * 10 ** (hd3_dbc / 20) * np.sin(3 * angle + 0.3)
+    return modulate(signal)
+
+
+def copy_case(folder, corner="tt"):
+    run = folder / corner / "spec" / "spectrum" / "tt_periods_16"
+    shutil.copytree(CASE, run)
+    return run
+
+
+# decoding and waveforms
+
+def test_bits_are_read_at_the_rising_edge_after_each_falling_edge():
+    setup, table, _ = tool.read_record(CASE)
+    bits, edges = tool.decode(table, setup)
+    assert list(bits) == CASE_BITS
+    assert edges.size == 17
+
+
+def test_waveform_figures_keep_to_the_counted_window():
+    setup, table, _ = tool.read_record(CASE)
+    _, edges = tool.decode(table, setup)
+    figures = tool.waveform_figures(table, setup, edges)
+    assert figures["v1_peak_mv"] == pytest.approx(310, abs=0.01)
+    assert figures["v2_peak_mv"] == pytest.approx(270, abs=0.01)
+    assert figures["vx1_peak_mv"] == pytest.approx(5, abs=0.01)
+    assert figures["vx1_chop_rms_mv"] == pytest.approx(2, abs=0.01)
+    assert figures["chop_edges"] == 16
+    assert figures["input_dbfs"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert figures["input_phase_deg"] == pytest.approx(30, abs=0.5)
+
+
+def test_simulator_times_are_read_from_the_log():
+    _, _, times = tool.read_record(CASE)
+    assert times["elapsed_s"] == pytest.approx(151.367)
+    assert times["analysis_s"] == pytest.approx(149.982)
+    assert math.isnan(times["cpu_s"])
+
+
+def test_missing_column_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    path = tmp_path / "run" / "spectrum.dat"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    drop = rows[0].index("v(xdut.vx1n)")
+    path.write_text("\n".join(" ".join(row[:drop] + row[drop + 1:]) for row in rows) + "\n")
+    with pytest.raises(MeasureError, match="vx1n"):
+        tool.read_record(tmp_path / "run")
+
+
+def test_undecided_bit_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "run")
+    setup, table, _ = tool.read_record(tmp_path / "run")
+    table["v(dout)"] = np.full(table["time"].size, 0.6)
+    with pytest.raises(MeasureError, match="between logic levels"):
+        tool.decode(table, setup)
+
+
+def test_unfinished_run_is_written_down_with_its_log(tmp_path):
+    run = copy_case(tmp_path)
+    log = run / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "elapsed" not in line))
+    report = tool.corner_report(tmp_path, "tt", phases=2, min_periods=16)
+    part, error, tail = report["failures"][0]
+    assert part == "transistors"
+    assert "did not finish" in error
+    assert "Transient analysis time" in "\n".join(tail)
+
+
+def test_short_record_is_refused_unless_allowed(tmp_path):
+    copy_case(tmp_path)
+    refused = tool.corner_report(tmp_path, "tt", phases=2, min_periods=4096)
+    assert "fewer than 4096" in refused["failures"][0][1]
+    allowed = tool.corner_report(tmp_path, "tt", phases=2, min_periods=16)
+    assert allowed["failures"][0][0] == "model"
+    assert "sndr_db" not in allowed["transistors"]
+    assert list(allowed["bits"]) == CASE_BITS
+
+
+def test_page_names_the_runs_and_every_failure(tmp_path):
+    copy_case(tmp_path)
+    reports = [tool.corner_report(tmp_path, corner, 2, 16) for corner, _ in tool.CORNERS]
+    text = tool.page(tmp_path, reports, "make spectrum-report", "transistor_spectrum.png")
+    assert text.startswith("Transistor spectrum\n")
+    assert "Generated by tools/transistor_spectrum.py" in text
+    assert "at commit" in text
+    assert "tt_periods_16" in text
+    assert "The transistor run failed: no spectrum run under" in text
+    assert "The model failed" in text
+
+
+# spectrum
+
+@pytest.mark.parametrize("hd3_dbc", [-60, -70])
+def test_known_hd3_is_read_within_1_db(hd3_dbc):
+    figures = tool.spectral_figures(tone_record(hd3_dbc=hd3_dbc), 3)
+    assert figures["harmonics_dbc"][3] == pytest.approx(hd3_dbc, abs=1)
+    assert figures["signal_dbfs"] == pytest.approx(20 * math.log10(0.5), abs=0.1)
+    assert sorted(figures["harmonics_dbc"]) == [2, 3, 4, 5, 6, 7]
+
+
+def test_clean_record_shows_no_hd3():
+    figures = tool.spectral_figures(tone_record(), 3)
+    assert figures["harmonics_dbc"][3] < -80
+
+
+def test_hd2_counts_as_error_only_with_the_tone_fitted_out():
+    distorted = tool.spectral_figures(tone_record(hd2_dbc=-60), 3)
+    assert distorted["harmonics_dbc"][2] == pytest.approx(-60, abs=1)
+    # At bin 3 the tone's bin group holds HD2, so zinchop.spectrum's SNDR stays near the
+    # quantization floor of this loop (about 68 dB), while HD2 alone allows 60 dB.
+    assert distorted["sndr_db"] > 64
+    assert distorted["sndr_fit_db"] < 60.5
+
+
+def test_record_shorter_than_the_spectrum_code_takes_fails():
+    with pytest.raises(ValueError, match="4096"):
+        tool.spectral_figures(tone_record(size=4096)[:1024], 3)
+
+
+def test_harmonic_above_nyquist_fails():
+    with pytest.raises(ValueError, match="Nyquist"):
+        tool.harmonic_fit(np.ones(64), 10, 4)
+
+
+# the model
+
+def test_model_tone_has_its_phase_at_the_first_counted_edge():
+    signal = tool.shifted_tone(0.5, 1e5, 90, 3e-7)
+    assert float(signal(np.array(3e-7))) == pytest.approx(0.5 * loop.FULL_SCALE)
+
+
+def test_model_runs_on_the_record_of_the_run():
+    nominal = load("loop_cases", TESTS / "test_loop.py").nominal()
+    setup = {"periods": 4096, "kcount": 64, "tone_bin": 3, "tone_fs": 0.5, "tone_phase": 0}
+    runs, _ = tool.model_runs(nominal, setup, phases=2)
+    assert [run["phase_deg"] for run in runs] == [0, 180]
+    assert all(run["bits"].size == 4096 for run in runs)
+    summary = tool.model_summary(runs)
+    assert summary["signal_dbfs"][1] == pytest.approx(-6.0, abs=0.3)
+    low, mean, high = summary["sndr_db"]
+    assert 60 < low <= mean <= high
