@@ -228,8 +228,8 @@ The model
 
 The model (``zinchop/loop.py``) simulates the continuous-time loop exactly between the events
 of each clock period: the comparator decision at the rising edge, the chopping edge of the one
-path that flips in that period, and the DAC edge, which moves on a straight ramp around its
-measured delay. In between, the loop is a linear system of the input pole, the first virtual
+path that flips in that period, and the DAC edges, each on a straight ramp placed and shaped by
+the measured rise or fall of the direction the bit takes. In between, the loop is a linear system of the input pole, the first virtual
 ground, OTA1's fitted loaded response and the second integrator's fitted transfer, so each
 stretch is one matrix exponential. At each chopping edge the flipping path's gates swap between
 vx1p and vx1n and share their charge with the virtual ground, which is the switched-capacitor
@@ -239,8 +239,8 @@ and 1/f noise. The OTA outputs are held at their measured swing.
 Every parameter comes from block decks (``tb/model/``) run by the same command at the same
 corner through the sign-off header and netlist, with the first integrator extracted: the
 resistors and capacitors, OTA1's loaded gain and swing, the second integrator's transfer, each
-path's gate capacitance, offset and transconductance, the chopping instants, the DAC delay,
-edge and levels, and the .noise spectra split into the chopped paths, the rest of OTA1 and
+path's gate capacitance, offset and transconductance, the chopping instants, each DAC's delay,
+edge and step area for a rising and for a falling bit, its levels, and the .noise spectra split into the chopped paths, the rest of OTA1 and
 OTA2. Noise enters as seeded sequences with those spectra. Nothing is kept between runs.
 
 Error budget

@@ -312,6 +312,115 @@ A shorter warm-up was not found
    virtual grounds at their resistive level, and starting v1 20 mV above vcm each left the
    settling within a frame of where it was, so the warm-up stays at 64 periods (100 at 1.08 V).
 
+Transistor spectrum
+-------------------
+
+Distortion from chopping on an unsettled virtual ground
+   With a -6 dBFS tone the whole modulator in transistors gave 61.0 dB of SQNR plus distortion
+   at ss, 1.08 V, 85 C (4096 periods, first integrator extracted), against a model spread of
+   68.8 to 75.7 dB, with harmonics up to the seventh. We split the causes with short records:
+   1024 counted periods, the tone on bin 2 (406 kHz), a Hann window, and the in-band error read
+   as the bins above the tone's own (bins 4 to 7, 0.81 to 1.42 MHz) against the tone. Every run
+   was a copy of tb/spectrum.sp at ss, 1.08 V, 85 C with wcs passives; the changed copies were
+   kept out of the project.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - in-band error (dBc)
+        - bin of HD3 (dBc)
+        - vx1 rms at the chopping edges (mV)
+      * - the circuit as it was
+        - -60.6
+        - -64.1
+        - 28.0
+      * - CHOP_EN held low
+        - -75.4
+        - -79.2
+        - no edges
+      * - DAC1 from ideal sources with fast, equal edges
+        - -64.0
+        - -67.3
+        - 21.3
+      * - DAC1 from ideal sources with a 0.7 ns RC edge
+        - -61.7
+        - -64.1
+        - 31.6
+      * - OTA1's second stage at 1.5 times its width and current
+        - -71.8
+        - -83.6
+        - 4.8
+      * - the same with Rz at 300 Ohm
+        - -70.9
+        - -80.9
+        - 14.8
+      * - chopping edges 1.4 ns later (six long inverters in the clock branch)
+        - -74.4
+        - -78.5
+        - 9.7
+
+   The dc deck's xtrtol=7 stopped two of these records, so all but the first ran with 5; the
+   first run repeated with 5 gave -60.6 against -60.9 dBc, so the setting does not move the
+   figure. At the typical corner the circuit as it was gave -68.9 dBc with 17.3 mV at the
+   chopping edges.
+
+   The cause is the charge that the flipping path's gates carry across. Every period one path's
+   input chopper swaps its two gates (about 130 fF each) between vx1p and vx1n, so a charge of
+   about twice the gate capacitance times vx1p - vx1n moves through the virtual ground. The
+   chopping edges came 0.82 ns after the rising edge, 2.4 ns after the DAC1 edge, and by then
+   vx1 had not settled from the DAC step: a 200 uA step into vx1 (the DAC1 edge) lifts it by
+   74 mV within 1 ns, and at ss, 85 C it takes about 4 ns to come down to the 20 mV that the
+   step's own current holds there. What remains of the step depends on the bits before, so
+   the swapped charge is a bit pattern of its own fed back into the first integrator.
+   Compression of the input pairs is the smaller part at 85 C: a pair there loses 1 % of its
+   slope at 34 mV and 4.3 % at 70 mV (tb/steering.sp), and the record with the choppers held
+   holds its HD3 at -79 dBc.
+
+   So the cure is a virtual ground that has settled when the gates swap. Two ways were tried in
+   transistors, and neither is in this release (the next two entries).
+
+Chopping edges late in the period, tried and not kept
+   Six long inverters (0.5/1 um at L = 0.5 um) in the clock tree's chopper branch delayed the
+   chopper flip-flops' clock, so the edges came 1.0 to 2.2 ns after the rising edge (ff, -40 C
+   to ss, 85 C), 0.9 to 1.7 ns before the DAC edges, still one in every period. At ss, 85 C
+   that took the in-band error from -60.6 to -74.4 dBc (the table above) and vx1 at the edges to
+   9.7 mV, and the dc runs read 7.3 mV at tt and 6.2 mV at fast. It was not kept, for three
+   reasons. At ss, 1.08 V, -40 C it did not help: vx1 still held 20 to 27 mV at the edges, and
+   a 1024-period record gave -55.5 dBc with the HD3 bin at -57.7 dBc. The separate chopping
+   event in the middle of the period cost the dc deck 35 % more time points at fast (39,495
+   against 29,272 for the same run; 14 % with an ideal 1.2 ns delay in place of the inverters,
+   29 % with one slow ramp and two inverters), which would have taken CI well past its
+   150 CPU-minutes. And with it the dc run at ss, -40 C, -0.5 FS ended in "timestep too small"
+   at 992 ns with xtrtol=7 (xtrtol=6 ran it; more Newton iterations per step, a higher reltol
+   and a rerun of the transient after a reset did not, the last because the generator's Icarus
+   process cannot go back in time). The frame current at ss, -40 C also reached the dc post's
+   1 % drift limit, because the current is still 0.5 % low at period 100 and a frame's current
+   moves by up to 0.5 % with its bit pattern. The 4096-period records of make spectrum were run
+   on this trial circuit (doc/transistor_spectrum.rst).
+
+OTA1 faster in its second stage, tried and not kept
+   With the second stage at 1.5 times its width and current (36 um NMOS, 190 um PMOS, Cab and
+   Rab scaled to keep their corner), the extracted block's phase margin fell to 54.2 degrees at
+   ff, 1.08 V, -40 C with Rz at 300 Ohm, and the schematic's to 48.8 degrees at ff, 1.32 V, 85 C
+   with Rz left at 450 Ohm. At twice the width the schematic's margin was 31 degrees at ss,
+   1.08 V, 85 C. The loaded crossing at ss, 1.08 V, -40 C rose only from 138 to 154 MHz on the
+   extracted block, because the drawn wiring loads the first-stage outputs. The chopping delay
+   gives the same in-band error without the power and the margin, so the second stage stays.
+
+A shaped DAC1 edge does not lower the virtual ground's peak
+   A 0.7 ns RC edge on ideal DAC1 sources took vx1's peak from 71 to 57 mV and left the in-band
+   error where it was, because it moves charge later in the period, towards the chopping edge.
+   In a step test on the schematic (a 200 uA differential step into vx1, ss, 1.08 V, 85 C) the
+   peak was 74 mV with a sharp step, 59, 54 and 46 mV with 0.7, 1.0 and 1.5 ns exponential
+   edges. The peak is the step's current into the second stage's output impedance before OTA1
+   answers, so with the full-scale DAC current and this OTA it stays near 70 mV at every corner.
+
+Sine records stopped with the dc deck's xtrtol
+   With xtrtol=7 a 1024-period sine record ended in "timestep too small" at tt after 600 ns,
+   and at ss, 85 C with the choppers held after 230 ns. The spectrum deck uses xtrtol=5, with
+   which every 1024-period record ran to its end.
+
 Model
 -----
 

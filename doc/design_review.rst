@@ -259,20 +259,38 @@ table keeps what covers each case so far. A case marked open has no fix in this 
      - With a DC input the agree row cannot fail, because charge balance fixes the bit density
        and the replay takes the DAC levels and timing from the run it is judged against.
      - blocker
-     - Open.
-     - Nothing yet. The v2 swing check (S1) passes a broken model too.
+     - The replay takes the DAC levels and timing and the chopping instants from the block
+       decks. ``track_v2`` holds the model's per-period change of v2 over the first 26 counted
+       periods, with the feedback held to the transistors' bits and the integrators' states
+       rebuilt from 3 recorded periods, against the transistors'.
+     - The project row track_v2 (at most 0.1) on every dc run. On the dc runs of the review's
+       circuit the model read 0.013 to 0.049 at tt and fast and 0.109 at ss, 1.08 V, -40 C, and
+       the broken model (no Rg, second integrator at 0.8) 0.143 to 0.231.
+       ``tests/test_replay.py`` replays a recorded tt window (tests/cases/) through both: 0.034
+       against 0.213. Rg alone moves the figure only from 0.034 to 0.038, so the resonator is
+       held by the notch test of T12.
    * - T3
      - DAC edge asymmetry is averaged away: under mismatch DAC1's rise and fall areas differ by
        up to 4.1 ps, which costs about 3 dB in the model.
      - major
-     - Open.
-     - Nothing yet.
+     - The block deck times each DAC's rise and fall separately (delay, 10-90 % edge and the
+       step's area time), at the corner and under each mismatch sample, and the loop moves each
+       DAC on the edge of the direction it takes.
+     - The project row sndr_mismatch (``fold.sndr_db`` at least 66 dB under the 8 fixed-seed
+       samples at tt). In the model's run of these samples DAC1's area times part by -5.5 to
+       +4.2 ps and the SNDR reads 67.1 to 72.0 dB. ``tests/test_loop.py`` shows a 40 ps skew
+       moving the bit density as predicted and changing sign with the directions.
    * - T4
      - The budget's DAC line is a placeholder, each line is read from one noise-free record, and
        no test touches ``zinchop/budget.py``.
      - major
-     - Open.
-     - Nothing yet.
+     - The SNDR is the mean of 8 records that differ in noise seed and tone phase, printed with
+       its worst and its spread. Each line is measured over the same 8 records, a line within
+       the floor's scatter prints a note instead of a number, and the bench prints the lines'
+       power sum against the simulated in-band error.
+     - ``tests/test_budget.py``: an injected white input noise is found by its line within
+       1 dB, and a source 60 dB down prints no number. The model runs of the sndr bench at tt
+       and slow put the budget's sum within 0.3 dB of the simulated error.
    * - T5
      - CI took 221.3 CPU-minutes, at least 111 minutes of a 120-minute limit on a 2-core
        machine.
@@ -326,8 +344,10 @@ table keeps what covers each case so far. A case marked open has no fix in this 
    * - T12
      - ``tests/test_loop.py`` passes a loop with Rg's sign flipped or without Rg.
      - minor
-     - Open.
-     - Nothing yet.
+     - The test reads the notch itself: the in-band error between 0.6 and 0.85 MHz must sit
+       10 dB below that of the same loop without Rg, on the same seed.
+     - ``tests/test_loop.py``, where the loop with Rg flipped and the loop without Rg both fail
+       the check.
    * - T13
      - ``.ci/run`` checks for none of Yosys, OpenROAD, OpenSTA, $FLOW_HOME and $PDK_ROOT.
      - minor
