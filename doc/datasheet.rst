@@ -62,7 +62,7 @@ Performance
 
 The table gives the worst figure of each row at each corner, over the row's supplies,
 temperatures, inputs and mismatch samples, from ``.ci/run`` on a clean clone of commit
-82dcc12 (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
+c005664 (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
 by ``tools/spec_table.py`` from that run's ``spec/values.csv``. A transistor figure comes from
 ngspice 45 on the whole circuit with the first integrator as Magic's capacitance-only
 extraction and every other block as its schematic; loop2 has OTA1 as behavioural sources.
@@ -141,25 +141,25 @@ run simulated at that corner.
      - transistors, first integrator extracted, static .noise estimate
    * - sndr
      - at least 66 dB
-     - 71.65
-     - 69.07
-     - 71.22
+     - 71.23
+     - 68.9
+     - 71.61
      - model, on block decks with the first integrator extracted
    * - sndr_stretch (stretch)
      - at least 72 dB
-     - 71.65
-     - 69.07
-     - 71.22
+     - 71.23
+     - 68.9
+     - 71.61
      - model, on block decks with the first integrator extracted
    * - fold
      - at most -80 dBFS
-     - -94.98
+     - -93.43
      - 
      - 
      - model, on block decks with the first integrator extracted
    * - fold_stretch (stretch)
      - at most -90 dBFS
-     - -94.98
+     - -93.43
      - 
      - 
      - model, on block decks with the first integrator extracted
@@ -167,7 +167,7 @@ run simulated at that corner.
      - at most 0.02 FS
      - 0.009615
      - 0
-     - 0.009615
+     - 0
      - model replay against the transistors, first integrator extracted
    * - gen_bench
      - at most 0 count
@@ -205,6 +205,30 @@ run simulated at that corner.
      - 0.004043
      - 
      - transistors, first integrator extracted
+   * - vx1_peak
+     - at most 21 mV
+     - 69.37
+     - 80.29
+     - 65.16
+     - transistors, first integrator extracted
+   * - vx1_chop
+     - at most 21 mV
+     - 19.78
+     - 55
+     - 7.018
+     - transistors, first integrator extracted
+   * - track_v2
+     - at most 0.1
+     - 0.04864
+     - 0.1826
+     - 0.02307
+     - model replay against the transistors, first integrator extracted
+   * - sndr_mismatch
+     - at least 66 dB
+     - 67.09
+     - 
+     - 
+     - model, on block decks with the first integrator extracted
    * - startup_slow_cold
      - at most 2 us
      - 
@@ -214,13 +238,14 @@ run simulated at that corner.
    * - sndr_slow_hot
      - at least 66 dB
      - 
-     - 69.07
+     - 68.9
      - 
      - model, on block decks with the first integrator extracted
 
 The bit density is counted over 208 clock periods after a warm-up from the operating point,
 with DC inputs of -0.5, 0 and +0.5 FS. The mismatch rows use fixed seeds (4 samples for the
-density, 8 for the folded tone). At 208 periods one bit is 0.0096 FS, so the agreement of the
+density, 8 for the folded tone and the SNDR under mismatch). The model's SNDR is the mean of 8
+records that differ in noise seed and tone phase. At 208 periods one bit is 0.0096 FS, so the agreement of the
 model with the transistors is at most one bit.
 
 The model
@@ -246,11 +271,14 @@ OTA2. Noise enters as seeded sequences with those spectra. Nothing is kept betwe
 Error budget
 ------------
 
-The budget gives the in-band error at a -6 dBFS, 200 kHz input, each line with one source
-switched on over the quantization floor. Quantization is the loop with every source off, so it
-holds the OTAs' finite gain and bandwidth, the RC values and clipping. A source far below that
-floor is scaled up tenfold in amplitude, measured over the floor and scaled back, which holds
-while the loop is linear in it. The lines are from the same CI run as the table.
+The budget gives the in-band error at a -6 dBFS tone near 200 kHz (196.8 kHz, bin 31 of 32768
+periods), each line with one source switched on over the quantization floor. Quantization is
+the loop with every source off, so it holds the OTAs' finite gain and bandwidth, the RC values
+and clipping. Every line and the SNDR are measured over the same 8 records, which differ in
+noise seed and tone start phase. A source scaled up tenfold in amplitude is measured over the
+floor and scaled back by 20 dB, which holds while the loop is linear in it, and a line that
+stays within the floor's own scatter (two standard errors over the 8 records) prints no figure,
+only a note saying so. The lines come from the model bench of the CI run of commit c005664.
 
 .. list-table::
    :header-rows: 1
@@ -263,88 +291,108 @@ while the loop is linear in it. The lines are from the same CI run as the table.
      - fast, -40 C
      - fast, 85 C
    * - quantization
-     - -79.5
+     - -80.5
      - -79.4
-     - -75.7
-     - -76.1
-     - -78.5
-     - -79.2
+     - -77.1
+     - -76.8
+     - -78.8
+     - -78.9
    * - ota thermal
-     - -89.9
+     - -89.5
      - -87.8
-     - -89.0
-     - -86.9
-     - -90.9
-     - -88.8
+     - -88.7
+     - -86.7
+     - -90.4
+     - -88.7
    * - resistor thermal
-     - -88.6
-     - -86.5
-     - -88.0
-     - -85.6
-     - -89.2
-     - -87.3
-   * - residual flicker
-     - -89.0
-     - -86.8
+     - -87.9
+     - -85.9
+     - -87.2
+     - -85.3
      - -88.4
-     - -86.0
-     - -89.7
-     - -87.4
+     - -86.4
+   * - residual flicker
+     - -88.8
+     - -86.7
+     - -88.2
+     - -85.9
+     - -89.3
+     - -87.3
    * - dac mismatch
-     - -99.5
-     - -99.4
-     - -95.7
-     - -96.1
-     - -98.5
-     - -99.2
+     - -97.6
+     - -91.5
+     - -85.4
+     - -85.0
+     - -93.2
+     - below the floor
    * - chopper path mismatch
-     - -96.7
-     - -100.0
+     - -96.1
+     - -98.6
      - -90.3
-     - -92.8
-     - -108.6
-     - -104.0
-   * - total
-     - -78.2
-     - -77.5
-     - -74.9
+     - -92.2
+     - -104.1
+     - -105.6
+   * - power sum of the lines
+     - -78.7
+     - -77.3
+     - -75.5
      - -74.9
      - -77.6
-     - -77.6
-   * - SNDR from the budget (dB)
-     - 72.1
-     - 71.5
-     - 68.9
-     - 68.8
-     - 71.5
-     - 71.5
-   * - SNDR simulated (dB)
-     - 72.5
-     - 71.6
-     - 69.8
-     - 69.1
-     - 71.5
+     - -77.4
+   * - in-band error simulated with every source on
+     - -78.5
+     - -77.3
+     - -75.6
+     - -74.9
+     - -77.9
+     - -77.7
+   * - sum minus simulated (dB)
+     - -0.3
+     - 0.0
+     - 0.1
+     - 0.0
+     - 0.2
+     - 0.3
+   * - SNDR, mean of 8 records (dB)
+     - 72.4
      - 71.2
+     - 69.6
+     - 68.9
+     - 71.8
+     - 71.6
+   * - SNDR, worst record (dB)
+     - 71.3
+     - 70.3
+     - 68.8
+     - 68.5
+     - 70.4
+     - 70.7
+   * - SNDR spread, sigma (dB)
+     - 0.63
+     - 0.50
+     - 0.44
+     - 0.37
+     - 0.86
+     - 0.52
    * - CPU time of the bench (s)
-     - 46.5
-     - 28.4
-     - 45.1
-     - 47.5
-     - 47.9
-     - 30.3
+     - 69.2
+     - 66.8
+     - 67.9
+     - 64.8
+     - 66.1
+     - 51.0
 
-
-The DAC mismatch line is not measured. Scaled up tenfold, the DAC's level asymmetry did not lift
-the floor in any run, so the budget prints the floor minus 20 dB as an upper bound, and the
-model says so in a note.
+The DAC line is each DAC's difference between its rising and its falling edge, which the block
+deck times per direction. At the corners the two directions differ by about a picosecond, close
+to what the deck can resolve, so part of that line may be the simulator's timing. Under the
+fold bench's 8 mismatch samples at tt they part by up to 5.5 ps on DAC1, and the SNDR with each
+sample's mismatch is held to 66 dB by the project row sndr_mismatch.
 
 Quantization sets the floor everywhere, and the corner (RC spread and OTA bandwidth) moves it by
 about 4 dB. Thermal noise of the OTAs, of the input and DAC resistors and the residual 1/f noise
-of the unchopped load devices each sit 7 to 11 dB below it, and the path mismatch and the DAC
-asymmetry are lower still. At the worst corner (slow, 85 C) the lines add up to -74.9 dBFS, and
-taking every noise line away at once would leave -76.0 dBFS, about 1 dB of SNDR. So the margin
-to 66 dB is set by the RC spread and the loop accuracy, and more input current or larger devices
-would buy little.
+of the unchopped load devices each sit 7 to 11 dB below it. At the worst corner (slow, 85 C)
+the lines add up to -74.9 dBFS, the same as the simulated in-band error. The model has a linear
+OTA1, so none of this holds the distortion that the transistors show (What stays open).
 
 Curves
 ------
@@ -370,6 +418,15 @@ read at that offset, without mismatch. ``make interferer`` runs the same sweep a
 fast corners and records it in ``doc/interferer.rst``: the folded tone stays at -88 dBFS or
 below there, and no OTA output reaches its swing.
 
+.. image:: transistor_spectrum.png
+
+The whole modulator in transistors against the model (grey, mean of 8 tone phases, noise off)
+with a -6 dBFS tone at 152 kHz, 4096 periods, from ``make spectrum`` (doc/transistor_spectrum.rst).
+These records are of a trial circuit whose chopping edges came about 1 ns before the DAC edges,
+not of this release's: 70.7 dB of SQNR plus distortion at tt and 65.0 dB at ss, 1.08 V, 85 C,
+below the model's lowest phase by 1.3 and 4.4 dB. The circuit of this release gave 67.8 and
+61.0 dB in the design review's records (What stays open, below).
+
 .. image:: int1_layout.png
 
 The drawn first integrator, 272 um by 414 um, with the three paths in common centroid.
@@ -394,14 +451,17 @@ Planted faults
      - caught by the gen_bench row: 3520 failures
    * - r2_narrow
      - R2 of the second integrator drawn at w = 0.5 um instead of 1 um
-     - caught by the project row sndr_slow_hot: 62.19 dB
+     - caught by the project row sndr_slow_hot: 62.68 dB
    * - miller_ota2
      - both Miller capacitors of OTA2 typed ten times too large
-     - not caught, a listed miss: 66.20 dB on sndr_slow_hot, because OTA2 does not slew with it
+     - caught by the project row sndr_slow_hot, by a small margin: 65.92 dB (mean of 8 records,
+       worst 65.01 dB, sigma 0.82 dB)
 
 The start-up fault and both model faults are judged on one-point rows of the project's own
 configuration (startup at ss, 1.08 V, -40 C with the 0.1 us ramp, sndr at ss, 1.08 V, 85 C),
-each one run of a locked row.
+each one run of a locked row. The figures are from the CI run of commit c005664. The Miller
+fault moves the mean SNDR by 3.0 dB, from 68.90 dB, and it is caught only because the mean over 8
+records no longer sits on one record's luck; OTA2 still never slews with it.
 
 What stays open
 ---------------
@@ -411,9 +471,18 @@ Every item below is listed in ``signoff/pending`` with its figures.
 - The whole modulator in transistors falls short of the model. A design-review run with a
   -6 dBFS sine on bin 4 of 4096 counted periods gave 67.8 dB of SQNR plus distortion at tt and
   61.0 dB at ss, 1.08 V, 85 C with wcs passives, against a noise-free model spread of 69.5 to
-  78.1 dB and 68.8 to 75.7 dB over 8 tone phases. The slow-hot SNDR on the circuit would be near
-  61 dB against the specification's 66 dB. The mechanism is not found yet.
-- The planted Miller fault in OTA2 is not caught by the sndr rows (see above).
+  78.1 dB and 68.8 to 75.7 dB over 8 tone phases, so the slow-hot SNDR on the circuit would be
+  near 61 dB against the specification's 66 dB. The cause is the chopping: every chopping edge
+  swaps one path's input gates between vx1p and vx1n while the virtual ground still holds the
+  tail of the last DAC1 step, which depends on the bits before. With the choppers held the
+  in-band error of a short record at ss, 85 C is 14.8 dB lower. Neither repair tried (later
+  chopping edges, a faster OTA1 second stage) holds at every corner within CI's budget, and
+  at ss, 1.08 V, -40 C the input pairs' compression adds to it (doc/design_notes.rst).
+- The first virtual ground reaches 64 to 80 mV at each DAC1 edge and holds up to 39 mV at the
+  chopping edges, against 21 mV, where a path's pair at ss, 1.08 V, -40 C falls 1 % below its
+  small-signal slope (rows vx1_peak and vx1_chop).
+- At ss, 1.08 V, -40 C the model's replay of v2 misses the transistors' (track_v2 0.109
+  against 0.1), because the model's OTA1 is linear and the input pairs compress there.
 - A slow-corner dc run still takes about the plan's 5 CPU-minutes (289 to 327 s with eight runs
   sharing 8 cores in the CI run of 82dcc12, 291 to 352 s in that of 5aa173f). The whole CI run
   took 134.6 and 138.8 CPU-minutes in 22 minutes 40 seconds and 23 minutes 21 seconds on 8

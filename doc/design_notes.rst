@@ -363,7 +363,7 @@ Distortion from chopping on an unsettled virtual ground
    The dc deck's xtrtol=7 stopped two of these records, so all but the first ran with 5; the
    first run repeated with 5 gave -60.6 against -60.9 dBc, so the setting does not move the
    figure. At the typical corner the circuit as it was gave -68.9 dBc with 17.3 mV at the
-   chopping edges.
+   chopping edges, and at ss, 1.08 V, -40 C -59.3 dBc with 46.1 mV.
 
    The cause is the charge that the flipping path's gates carry across. Every period one path's
    input chopper swaps its two gates (about 130 fF each) between vx1p and vx1n, so a charge of
@@ -385,9 +385,10 @@ Chopping edges late in the period, tried and not kept
    chopper flip-flops' clock, so the edges came 1.0 to 2.2 ns after the rising edge (ff, -40 C
    to ss, 85 C), 0.9 to 1.7 ns before the DAC edges, still one in every period. At ss, 85 C
    that took the in-band error from -60.6 to -74.4 dBc (the table above) and vx1 at the edges to
-   9.7 mV, and the dc runs read 7.3 mV at tt and 6.2 mV at fast. It was not kept, for three
-   reasons. At ss, 1.08 V, -40 C it did not help: vx1 still held 20 to 27 mV at the edges, and
-   a 1024-period record gave -55.5 dBc with the HD3 bin at -57.7 dBc. The separate chopping
+   9.7 mV, and the dc runs read 7.3 mV at tt and 6.2 mV at fast. It was not kept, for these
+   reasons. At ss, 1.08 V, -40 C it made things worse: a 1024-period record gave -55.5 dBc with
+   24.1 mV at the edges and the HD3 bin at -57.7 dBc, against -59.3 dBc with 46.1 mV for the
+   circuit as drawn, and the dc runs there still read 20 to 27 mV. The separate chopping
    event in the middle of the period cost the dc deck 35 % more time points at fast (39,495
    against 29,272 for the same run; 14 % with an ideal 1.2 ns delay in place of the inverters,
    29 % with one slow ramp and two inverters), which would have taken CI well past its
@@ -397,16 +398,25 @@ Chopping edges late in the period, tried and not kept
    process cannot go back in time). The frame current at ss, -40 C also reached the dc post's
    1 % drift limit, because the current is still 0.5 % low at period 100 and a frame's current
    moves by up to 0.5 % with its bit pattern. The 4096-period records of make spectrum were run
-   on this trial circuit (doc/transistor_spectrum.rst).
+   on this trial circuit (doc/transistor_spectrum.rst): 70.7 dB of SQNR plus distortion at tt
+   (HD3 -77.7 dBc) and 65.0 dB at ss, 1.08 V, 85 C (HD3 -70.1 dBc), against noise-free model
+   spreads of 72.0 to 78.3 dB and 69.5 to 74.6 dB over 8 tone phases. So even with the chopping
+   moved the slow-hot corner keeps an HD3 that the linear model does not have, which fits the
+   pairs' compression there (4.3 % at 70 mV).
 
 OTA1 faster in its second stage, tried and not kept
    With the second stage at 1.5 times its width and current (36 um NMOS, 190 um PMOS, Cab and
-   Rab scaled to keep their corner), the extracted block's phase margin fell to 54.2 degrees at
-   ff, 1.08 V, -40 C with Rz at 300 Ohm, and the schematic's to 48.8 degrees at ff, 1.32 V, 85 C
-   with Rz left at 450 Ohm. At twice the width the schematic's margin was 31 degrees at ss,
-   1.08 V, 85 C. The loaded crossing at ss, 1.08 V, -40 C rose only from 138 to 154 MHz on the
-   extracted block, because the drawn wiring loads the first-stage outputs. The chopping delay
-   gives the same in-band error without the power and the margin, so the second stage stays.
+   Rab scaled to keep their corner) in the extracted netlist, the records at ss, 85 C gave
+   -71.8 dBc (Rz 450 Ohm) and -70.9 dBc (Rz 300 Ohm), the rows of the table above. Drawn and
+   extracted it does not hold up. With Rz at 450 Ohm the schematic's phase margin is
+   48.8 degrees at ff, 1.32 V, 85 C, and with 300 Ohm the drawn block's is 54.2 degrees at ff,
+   1.08 V, -40 C. With 300 Ohm and Cc at 2.7 pF the drawn block keeps 58.1 degrees at ff and
+   64.4 at ss, but its loaded crossing at ss, 1.08 V, -40 C is 147 MHz against 138 MHz as
+   drawn, and the record at ss, 85 C gave -61.2 dBc with 16.9 mV at the chopping edges, no
+   better than the circuit as it is (the record at ss, -40 C ended in "timestep too small" at
+   2.9 us). At twice the width the schematic's margin was 31 degrees at ss, 1.08 V, 85 C. The
+   wiring of the drawn block loads the first-stage outputs, so more second-stage current buys
+   little crossing frequency there, and the second stage stays as it is.
 
 A shaped DAC1 edge does not lower the virtual ground's peak
    A 0.7 ns RC edge on ideal DAC1 sources took vx1's peak from 71 to 57 mV and left the in-band
@@ -419,7 +429,8 @@ A shaped DAC1 edge does not lower the virtual ground's peak
 Sine records stopped with the dc deck's xtrtol
    With xtrtol=7 a 1024-period sine record ended in "timestep too small" at tt after 600 ns,
    and at ss, 85 C with the choppers held after 230 ns. The spectrum deck uses xtrtol=5, with
-   which every 1024-period record ran to its end.
+   which both 4096-period records and every 1024-period record but one ran to their end (the
+   wider second stage at ss, -40 C stopped at 2.9 us).
 
 Model
 -----
@@ -470,4 +481,6 @@ The Miller fault in OTA2 moves the SNDR too little
    (``tests/faults/r2_narrow.patch``), which halves the v1-to-v2 coefficient: the model gives
    62.19 dB at slow, 85 C (a ``signoff sim`` run of the model bench on a patched copy). Both
    faults are judged on the project row sndr_slow_hot, one model run at that point, instead of
-   the sndr row's six.
+   the sndr row's six. Once the SNDR became the mean of 8 records, the Miller fault read
+   65.92 dB against 68.90 dB without it (CI run of c005664), so the row catches it by 0.08 dB
+   and it left the pending list.

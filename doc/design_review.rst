@@ -253,8 +253,14 @@ table keeps what covers each case so far. A case marked open has no fix in this 
        pair steers 68 % of its tail, 11 to 14 % below its small-signal slope. OTA1's loaded GBW
        is 138 MHz there on the extracted block, against 300 MHz.
      - major
-     - Open.
-     - Nothing yet. The dc post prints ``vx1_dac_step_mv`` with no limit.
+     - Open. The distortion it leads to comes mostly from the chopping edges (T15). The peak is
+       the DAC's full-scale step into the second stage's output impedance, which neither a
+       0.7 ns RC edge on DAC1 nor a second stage 1.5 or 2 times wider brings near 21 mV
+       (doc/design_notes.rst).
+     - The dc post prints ``vx1_peak_mv`` and ``vx1_chop_mv``, held by the project rows vx1_peak
+       and vx1_chop at 21 mV at every corner, the level at which a path's pair at ss, 1.08 V,
+       -40 C falls 1 % below its small-signal slope (tb/steering.sp: 21.6 mV, and 10.3 % at
+       70 mV). Both miss and are listed in ``signoff/pending``.
    * - T2
      - With a DC input the agree row cannot fail, because charge balance fixes the bit density
        and the replay takes the DAC levels and timing from the run it is judged against.
@@ -306,8 +312,9 @@ table keeps what covers each case so far. A case marked open has no fix in this 
      - major
      - The Miller fault stays as a listed miss. R2 drawn at w = 0.5 um in the second integrator
        is planted as well.
-     - The fault ``r2_narrow`` on the project row sndr_slow_hot (62.19 dB in a ``signoff sim``
-       run on a patched copy, against 66 dB).
+     - The fault ``r2_narrow`` on the project row sndr_slow_hot (62.68 dB in the CI run of
+       c005664, against 66 dB). With the SNDR now the mean of 8 records, the Miller fault is
+       caught there too, by 0.08 dB (65.92 dB), so it is no longer a listed miss.
    * - T7
      - RST_N falling mid-frame gives up to three chopping edges in one period. The generator
        bench skips the check there, and the cosimulation deck with CHOP_EN dropped mid-frame is
@@ -363,5 +370,11 @@ table keeps what covers each case so far. A case marked open has no fix in this 
        ss, 1.08 V, 85 C with wcs passives, against a noise-free model spread of 69.5 to 78.1 dB
        and 68.8 to 75.7 dB.
      - blocker
-     - Open.
-     - Listed in ``signoff/pending`` as transistor_sndr. No CI run makes a transistor spectrum.
+     - The mechanism is found: each chopping edge swaps one path's gates between vx1p and vx1n
+       2.4 ns after the DAC1 edge, while vx1 still holds what depends on the bits before (28 mV
+       rms at ss, 85 C). With the choppers held a 1024-period record at ss, 85 C has its in-band
+       error 14.8 dB lower. Chopping edges 1.4 ns later recover that at ss, 85 C but not at
+       ss, -40 C, and cost the dc deck 35 % more time points, so they are not in this release.
+     - doc/design_notes.rst (Transistor spectrum) has every diagnostic run. ``make spectrum``
+       (outside CI) runs the 4096-period records and writes doc/transistor_spectrum.rst. Listed
+       in ``signoff/pending`` as transistor_sndr.

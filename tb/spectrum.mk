@@ -3,6 +3,8 @@
 # page again from finished runs alone.
 
 SPECTRUM_DIR ?= build/spectrum
+# a paragraph for the page when the runs are of another circuit than the one checked out
+SPECTRUM_NOTE ?=
 SPECTRUM_RECORD := --at periods=4096 --at tone_bin=3 --at tone_fs=0.5 --at tone_phase=0 --at chop=1
 SPECTRUM_SLOW := --corner slow --at temp=85
 
@@ -27,4 +29,5 @@ spectrum-runs: build
 
 spectrum-report: $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
-	$(PYTHON) tools/transistor_spectrum.py $(SPECTRUM_DIR) doc/transistor_spectrum.rst doc/transistor_spectrum.png
+	$(PYTHON) tools/transistor_spectrum.py $(SPECTRUM_DIR) doc/transistor_spectrum.rst doc/transistor_spectrum.png \
+	  $(if $(SPECTRUM_NOTE),--circuit "$(SPECTRUM_NOTE)")

@@ -27,7 +27,8 @@ SOURCES = {
     "gen": "logic simulation (Icarus)",
     "flow": "routed layout (OpenROAD, OpenSTA)",
 }
-ROW_SOURCES = {"agree": "model replay against the transistors, first integrator extracted"}
+ROW_SOURCES = {"agree": "model replay against the transistors, first integrator extracted",
+               "track_v2": "model replay against the transistors, first integrator extracted"}
 
 
 def limits():

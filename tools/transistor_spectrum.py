@@ -7,6 +7,7 @@ and the params bench's params-CORNER/, and may hold commit.txt, written when the
 
 import argparse
 import glob
+import textwrap
 import json
 import math
 import os
@@ -455,7 +456,7 @@ def corner_section(report, title):
     return lines
 
 
-def page(folder, reports, command, image):
+def page(folder, reports, command, image, circuit=None):
     started = commit_of_runs(folder)
     lines = [
         "Transistor spectrum",
@@ -466,6 +467,10 @@ def page(folder, reports, command, image):
         + (f"The runs were started at commit {started}." if started else
            "The commit at which the runs were started was not recorded."),
         "",
+    ]
+    if circuit:
+        lines += textwrap.wrap(circuit, 95) + [""]
+    lines += [
         "The whole modulator runs in transistors (tb/spectrum.sp, the first integrator as its",
         "extraction, every other block as its schematic) with a sine at the input, and its bits are",
         "read at each rising clock edge of the counted window. ngspice's devices make no noise in a",
@@ -541,6 +546,7 @@ def main(argv=None):
     parser.add_argument("--min-periods", type=int, default=spectrum.MIN_SAMPLES,
                         help="shortest record taken (a trial run only; below 4096 no spectrum is read)")
     parser.add_argument("--command", default="make spectrum-report", help="command named on the page")
+    parser.add_argument("--circuit", help="a paragraph on the circuit the runs were made on, where it is not the one at the page's commit")
     arguments = parser.parse_args(argv)
     if arguments.phases < 1:
         parser.error("--phases must be at least 1")
@@ -549,7 +555,8 @@ def main(argv=None):
                for corner, _ in CORNERS]
     with open(arguments.rst, "w") as handle:
         handle.write(page(arguments.folder, reports, arguments.command,
-                          os.path.relpath(arguments.png, os.path.dirname(os.path.abspath(arguments.rst)))))
+                          os.path.relpath(arguments.png, os.path.dirname(os.path.abspath(arguments.rst))),
+                          arguments.circuit))
     plot(reports, arguments.png)
 
     failed = 0

@@ -32,7 +32,7 @@ node, so the direct path pulls the comparator input against the bit just fed bac
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the pins, the operating conditions,
 every row with its figure at each corner, the model's error budget and the main curves. The
 table below is the same run in short: the worst value of each row at each corner from
-`.ci/run` on a clean clone of commit 82dcc12. Transistor figures are ngspice 45 on the whole
+`.ci/run` on a clean clone of commit c005664. Transistor figures are ngspice 45 on the whole
 modulator with the first integrator as Magic's capacitance-only extraction (its parallel
 fingers merged into one instance with a multiplier by `tools/merge_fingers.py`) and every other
 block as its schematic. Model figures are estimates of the Python model on block parameters
@@ -50,19 +50,23 @@ simulated by the same command at the same corner.
 | pm_cm2 | at least 45 deg | 55.42 | 60.32 | 50.31 | transistors, schematic, OTA1 as behavioural sources |
 | startup | at most 2 us | 0.33 | 0.45 | 0.27 | transistors, first integrator extracted |
 | noise_int1 | at most 20 nV/rtHz | 16.26 | 17.31 | 15.38 | transistors, first integrator extracted, static .noise estimate |
-| sndr | at least 66 dB | 71.65 | 69.07 | 71.22 | model, on block decks with the first integrator extracted |
-| sndr_stretch (stretch) | at least 72 dB | 71.65 | 69.07 | 71.22 | model, on block decks with the first integrator extracted |
-| fold | at most -80 dBFS | -94.98 |  |  | model, on block decks with the first integrator extracted |
-| fold_stretch (stretch) | at most -90 dBFS | -94.98 |  |  | model, on block decks with the first integrator extracted |
-| agree | at most 0.02 FS | 0.009615 | 0 | 0.009615 | model replay against the transistors, first integrator extracted |
+| sndr | at least 66 dB | 71.23 | 68.9 | 71.61 | model, on block decks with the first integrator extracted |
+| sndr_stretch (stretch) | at least 72 dB | 71.23 | 68.9 | 71.61 | model, on block decks with the first integrator extracted |
+| fold | at most -80 dBFS | -93.43 |  |  | model, on block decks with the first integrator extracted |
+| fold_stretch (stretch) | at most -90 dBFS | -93.43 |  |  | model, on block decks with the first integrator extracted |
+| agree | at most 0.02 FS | 0.009615 | 0 | 0 | model replay against the transistors, first integrator extracted |
 | gen_bench | at most 0 count | 0 |  |  | logic simulation (Icarus) |
 | gen_reset | at most 0 count | 0 |  |  | logic simulation (Icarus) |
 | flow_route | at most 0 count | 0 |  |  | routed layout (OpenROAD, OpenSTA) |
 | flow_setup | at least 0 ns | 1.011 |  |  | routed layout (OpenROAD, OpenSTA) |
 | flow_hold | at least 0 ns | 0.1192 |  |  | routed layout (OpenROAD, OpenSTA) |
 | density_slow_hot | at most 0.03 FS |  | 0.004043 |  | transistors, first integrator extracted |
+| vx1_peak | at most 21 mV | 69.37 | 80.29 | 65.16 | transistors, first integrator extracted |
+| vx1_chop | at most 21 mV | 19.78 | 55 | 7.018 | transistors, first integrator extracted |
+| track_v2 | at most 0.1 | 0.04864 | 0.1826 | 0.02307 | model replay against the transistors, first integrator extracted |
+| sndr_mismatch | at least 66 dB | 67.09 |  |  | model, on block decks with the first integrator extracted |
 | startup_slow_cold | at most 2 us |  | 0.36 |  | transistors, first integrator extracted |
-| sndr_slow_hot | at least 66 dB |  | 69.07 |  | model, on block decks with the first integrator extracted |
+| sndr_slow_hot | at least 66 dB |  | 68.9 |  | model, on block decks with the first integrator extracted |
 
 The corner-free rows of the generator (gen and flow) stand in the tt column. `signoff run` ended
 in SIGNOFF PASS for `signoff/int1.toml` (DRC, LVS, pm_ota1 on the extracted block and its layout
@@ -75,11 +79,19 @@ accuracy, not by noise.
 The transistors do not yet bear the model out. A design-review run of the whole modulator in
 transistors with a -6 dBFS sine on bin 4 of 4096 counted periods (203 kHz), first integrator
 extracted, gave 67.8 dB of SQNR plus distortion at tt and 61.0 dB at ss, 1.08 V, 85 C with wcs
-passives (HD3 -65.1 dBc), where the model without noise spreads from 69.5 to 78.1 dB and from
-68.8 to 75.7 dB over 8 tone phases. ngspice's devices make no noise in transient, so the
-slow-hot SNDR on the circuit would be near 61 dB against the specification's 66 dB. The cause is
-not found yet (the first suspect is OTA1's input pairs compressing under each DAC1 step), no CI
-run makes such a spectrum, and `signoff/pending` lists it as transistor_sndr.
+passives, where the model without noise spreads from 69.5 to 78.1 dB and from 68.8 to 75.7 dB
+over 8 tone phases. The mechanism is found (doc/design_notes.rst, Transistor spectrum). Every
+chopping edge swaps one path's input gates between vx1p and vx1n, and it comes 2.4 ns after the
+DAC1 edge, while vx1 still holds a tail of the DAC step that depends on the bits before. In
+1024-period records at ss, 85 C the in-band error above the tone drops from -60.6 to -75.4 dBc
+with the choppers held. Moving the chopping edges 1.4 ns later recovered that at ss, 85 C
+(-74.4 dBc) but not at ss, 1.08 V, -40 C (-55.5 dBc), and it gave a dc run about a third more
+time points, so it is not in this release. `make spectrum` runs the 4096-period records outside
+CI and writes [doc/transistor_spectrum.rst](doc/transistor_spectrum.rst). Its records, run on
+that trial circuit, gave 70.7 dB at tt and 65.0 dB at ss, 1.08 V, 85 C (HD3 -70.1 dBc), below
+the model's lowest tone phase by 1.3 and 4.4 dB, so an HD3 that the linear model lacks remains
+at the slow corner even with the chopping moved. `signoff/pending` lists the distortion as
+transistor_sndr, with the virtual-ground rows vx1_peak and vx1_chop.
 
 The planted faults, each a patch that `signoff run` applies to a copy:
 
@@ -88,17 +100,17 @@ The planted faults, each a patch that `signoff run` applies to a copy:
 | startup_tied_off | the bias start-up device's gate tied to VSS | the project row startup_slow_cold (6 us, the window printed as a lower bound) |
 | output_chopper_swap | one output-chopper connection of path B swapped in the layout script | LVS of `signoff/int1.toml` |
 | generator_slip | path A also flips in the period where C flips | the gen_bench row (3520 failures) |
-| r2_narrow | R2 of the second integrator drawn at w = 0.5 um instead of 1 um | the project row sndr_slow_hot (62.19 dB) |
-| miller_ota2 | both Miller capacitors of OTA2 typed ten times too large | not caught, a listed miss: 66.20 dB on sndr_slow_hot |
+| r2_narrow | R2 of the second integrator drawn at w = 0.5 um instead of 1 um | the project row sndr_slow_hot (62.68 dB) |
+| miller_ota2 | both Miller capacitors of OTA2 typed ten times too large | the project row sndr_slow_hot, by a small margin (65.92 dB, worst record 65.01 dB) |
 
 The start-up fault and both model faults are judged on one-point rows of the project's own
 configuration, each one run of a locked row (startup at ss, 1.08 V, -40 C with the 0.1 us ramp,
-sndr at ss, 1.08 V, 85 C), so that each fault costs one simulation. The Miller fault is the one
-planted fault that no row catches. The model takes the faulty second integrator's measured
-transfer, and its SNDR falls by 3 to 4 dB but stays above 66 dB. In a dc run with the fault,
-made for the review of the third landing, OTA2's pair was steered at most 0.22 of its tail, so
-OTA2 never slews and the linear model is right about it. It stays planted as a listed miss in
-`signoff/pending`.
+sndr at ss, 1.08 V, 85 C), so that each fault costs one simulation. The Miller fault is caught
+by only 0.08 dB. The model takes the faulty second integrator's measured transfer, and its mean
+SNDR falls by 3.0 dB, from 68.90 to 65.92 dB; a single record scattered by about 1.8 dB with the
+tone's phase, so the earlier single-record figure of 66.20 dB let it pass. In a dc run with the
+fault, made for the review of the third landing, OTA2's pair was steered at most 0.22 of its
+tail, so OTA2 never slews and the linear model is right about it.
 
 ![model output spectrum at -6 dBFS, 200 kHz, tt](doc/model_spectrum.png)
 
@@ -107,13 +119,19 @@ OTA2 never slews and the linear model is right about it. It stays planted as a l
 `zinchop/loop.py` simulates the loop exactly between the events of each clock period (the
 comparator decision, the one chopping edge and the DAC edge), with OTA1's loaded response and
 the second integrator's transfer fitted from AC runs of the drawn block in situ, and each path
-switching its own gate capacitance, offset and noise at its own instant. `zinchop/params.py`
+switching its own gate capacitance, offset and noise at its own instant, and each DAC moving on
+the measured edge of the direction its bit takes. `zinchop/params.py`
 runs the block decks of `tb/model/` through the sign-off header and netlist, so every figure
 is from the corner of that run. `zinchop/budget.py` prints the in-band budget, and
 `zinchop/spectrum.py` the SNDR and tone measures, which are tested on synthetic sines with known
-answers. The dc post replays each counted window in the model from the transistors' integrator
-states at its first edge (the agree row), and fails a run whose v2 swing differs from the
-replay's by more than a quarter. `make interferer` sweeps a -6 dBFS interferer near fs/13 and
+answers. The SNDR is the mean of 8 records that differ in noise seed and tone phase, printed
+with its worst and spread, and the budget's lines are measured over the same records and set
+against the simulated in-band error. The dc post replays each counted window in the model with
+the DAC and chopping timing of the block decks (the agree row), fails a run whose v2 swing
+differs from the replay's by more than a quarter, and prints `track_v2`: the model's per-period
+change of v2 with the feedback held to the transistors' bits, against the transistors', which a
+model without Rg and with its second integrator at 0.8 fails (the track_v2 row and
+`tests/test_replay.py`). `make interferer` sweeps a -6 dBFS interferer near fs/13 and
 fs/26 at the slow and fast corners and writes [doc/interferer.rst](doc/interferer.rst); the
 folded tone stayed at -88 dBFS or below there. `make plots` remakes the curves of the datasheet.
 
@@ -190,7 +208,11 @@ the slow corner) are
 `make layout` draws the first integrator with Magic into `build/layout/int1.gds` (the build does
 it too). `make crossed` runs the crossings described above, `make interferer` the interferer
 sweep, `make plots` the datasheet's curves (it installs matplotlib into the venv), `make
-gen-check` the generator's benches and `make flow` its flow. One bench at one corner is
+spectrum` the whole modulator in transistors with a -6 dBFS tone for 4096 periods at tt and at
+ss, 1.08 V, 85 C (two runs of over an hour of one core each, then `make spectrum-report` writes
+the page), `make gen-check` the generator's benches and `make flow` its flow. `signoff sim
+signoff/zinchop.toml steering --corner slow` prints the steering curve of one input path of
+OTA1, from which the virtual-ground rows take their limit. One bench at one corner is
 `make sim BENCH=model CORNER=slow`.
 
 `.ci/run` installs what it needs, builds everything from source, runs the tests and then
@@ -206,7 +228,7 @@ row not met yet and every part not built yet, and ends with the CPU time of the 
 | `rtl/` | the chopping-sequence generator (run in ngspice through d_cosim), its testbench and reset test |
 | `flow/` | the generator's stock OpenROAD flow script, its configuration, constraints and timing script |
 | `tb/` | the ngspice benches, the model's block decks in `tb/model/`, and `crossed.toml` with the corners that only `make crossed` runs |
-| `tools/` | the crossing runner, the plots, the datasheet table, the interferer report and the finger merge of the extracted first integrator |
+| `tools/` | the crossing runner, the plots, the datasheet table, the interferer and transistor-spectrum reports and the finger merge of the extracted first integrator |
 | `zinchop/` | the Python model (loop, block parameters, spectrum measures, budget, replay) and the code that turns simulator output into figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes, the crossings and interferer reports and the curves |
