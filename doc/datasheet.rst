@@ -483,9 +483,8 @@ Every item below is listed in ``signoff/pending`` with its figures.
   small-signal slope (rows vx1_peak and vx1_chop).
 - At ss, 1.08 V, -40 C the model's replay of v2 misses the transistors' (track_v2 0.109
   against 0.1), because the model's OTA1 is linear and the input pairs compress there.
-- A slow-corner dc run still takes about the plan's 5 CPU-minutes (289 to 327 s with eight runs
-  sharing 8 cores in the CI run of 82dcc12, 291 to 352 s in that of 5aa173f). The whole CI run
-  took 134.6 and 138.8 CPU-minutes in 22 minutes 40 seconds and 23 minutes 21 seconds on 8
+- A dc run still takes up to 5 CPU-minutes (183 to 300 s with eight runs sharing 8 cores in
+  the CI run of ef2f08a). The whole CI run took 125.9 CPU-minutes in about 22 minutes on 8
   cores.
 - Three benches and the model's block decks still hold a neighbouring block with ideal
   elements: loop2 drives v1 from behavioural sources for OTA1, loop1, noise1 and int1_op hold
@@ -498,5 +497,5 @@ Every item below is listed in ``signoff/pending`` with its figures.
   supply drift of -1.04 % (ff, 1.32 V, 85 C at 0.125 V input common mode) and two whose model
   replay swung v2 by 1.47 and 2.13 times the transistors' swing (ff, 1.08 V, 85 C and ss with
   bcs passives).
-- The stretch rows: SNDR reaches 69.1 dB at its worst corner against the stretch goal
+- The stretch rows: SNDR reaches 68.9 dB at its worst corner against the stretch goal
   of 72 dB.

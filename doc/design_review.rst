@@ -310,7 +310,7 @@ table keeps what covers each case so far. A case marked open has no fix in this 
      - The model-moving circuit fault is not caught: ten-times Miller capacitors in OTA2 give
        66.2 dB at slow, 85 C, and in transistors OTA2 never slews with them.
      - major
-     - The Miller fault stays as a listed miss. R2 drawn at w = 0.5 um in the second integrator
+     - The Miller fault stayed planted. R2 drawn at w = 0.5 um in the second integrator
        is planted as well.
      - The fault ``r2_narrow`` on the project row sndr_slow_hot (62.68 dB in the CI run of
        c005664, against 66 dB). With the SNDR now the mean of 8 records, the Miller fault is

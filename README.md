@@ -32,7 +32,8 @@ node, so the direct path pulls the comparator input against the bit just fed bac
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the pins, the operating conditions,
 every row with its figure at each corner, the model's error budget and the main curves. The
 table below is the same run in short: the worst value of each row at each corner from
-`.ci/run` on a clean clone of commit c005664. Transistor figures are ngspice 45 on the whole
+`.ci/run` on a clean clone of commit c005664 (the CI run of ef2f08a, which changed only
+documents, tools for documents and `signoff/pending`, gave the same figures). Transistor figures are ngspice 45 on the whole
 modulator with the first integrator as Magic's capacitance-only extraction (its parallel
 fingers merged into one instance with a multiplier by `tools/merge_fingers.py`) and every other
 block as its schematic. Model figures are estimates of the Python model on block parameters
@@ -68,12 +69,14 @@ simulated by the same command at the same corner.
 | startup_slow_cold | at most 2 us |  | 0.36 |  | transistors, first integrator extracted |
 | sndr_slow_hot | at least 66 dB |  | 68.9 |  | model, on block decks with the first integrator extracted |
 
-The corner-free rows of the generator (gen and flow) stand in the tt column. `signoff run` ended
-in SIGNOFF PASS for `signoff/int1.toml` (DRC, LVS, pm_ota1 on the extracted block and its layout
-fault) and SIGNOFF OPEN for `signoff/zinchop.toml`, open only on the Miller fault that
-`signoff/pending` lists. Every row of it passed. The model's budget puts quantization, with the
+The corner-free rows of the generator (gen and flow) stand in the tt column. In the CI run of
+ef2f08a `signoff run` ended in SIGNOFF PASS for `signoff/int1.toml` (DRC, LVS, pm_ota1 on the
+extracted block and its layout fault) and SIGNOFF OPEN for `signoff/zinchop.toml`, open on the
+project rows vx1_peak, vx1_chop and track_v2, which `signoff/pending` lists. Every row of the
+specification passed, and all five planted faults were caught. The CI run of c005664 ended in
+SIGNOFF FAIL only because the Miller fault was newly caught while its pending row still stood. The model's budget puts quantization, with the
 OTAs' finite gain and bandwidth and the RC spread in it, 7 to 11 dB above every noise line at
-every corner, so the margin to 66 dB (3.1 dB at slow, 85 C) is set by the RC spread and the loop
+every corner, so the margin to 66 dB (2.9 dB at slow, 85 C) is set by the RC spread and the loop
 accuracy, not by noise.
 
 The transistors do not yet bear the model out. A design-review run of the whole modulator in
@@ -135,11 +138,11 @@ model without Rg and with its second integrator at 0.8 fails (the track_v2 row a
 fs/26 at the slow and fast corners and writes [doc/interferer.rst](doc/interferer.rst); the
 folded tone stayed at -88 dBFS or below there. `make plots` remakes the curves of the datasheet.
 
-One model run, its block decks included, takes 21 to 26 CPU-seconds for 2^16 clock periods (the
-eight fold runs at tt of the CI run of commit 82dcc12, by the model's own count of its CPU time
-and its simulations'). The sndr bench adds six budget runs and took 28 to 48 CPU-seconds in the
-same run. In the CI run of 09a01a2, with the same model, the same runs took 31 to 35 and 41 to
-62 s, so these times move with the load of the machine.
+A fold run, its block decks included, takes 21 to 26 CPU-seconds (the eight mismatch samples
+at tt of the CI run of commit ef2f08a, by the model's own count of its CPU time and its
+simulations'). The sndr bench, with its 8 records for the SNDR and for each of the six budget
+lines, took 43 to 48 CPU-seconds in the same run, and 51 to 69 s in the CI run of c005664, so
+these times move with the load of the machine.
 
 ### The generator
 
@@ -152,27 +155,26 @@ OpenSTA at the slow and the fast Liberty corner, each alone with a 5 % derate (t
 
 ### Run cost
 
-`.ci/run` on a clean clone of commit 82dcc12 beside the project, alone on the machine with an
-empty HOME, took 134.6 CPU-minutes (132.9 user and 1.7 system) in 22 minutes 40 seconds on 8
-cores. On a 2-core machine that is at least 68 minutes of CI's 120. The CI run of the later
-commit 5aa173f, which changed only documents and `signoff/pending`, printed the same figures
-and took 138.8 CPU-minutes in 23 minutes 21 seconds, with the same Newton iteration count in
-every dc run. The CI run of 09a01a2 did the same rows in 221.3 CPU-minutes and about 45
-minutes.
+`.ci/run` on a clean clone of commit ef2f08a beside the project, alone on the machine with an
+empty HOME, took 125.9 CPU-minutes (124.3 user and 1.6 system) in about 22 minutes on 8 cores.
+On a 2-core machine that is at least 63 minutes of CI's 120. The CI run of c005664, with the
+same rows and figures but two 4096-period transistor runs sharing the machine, printed 140.3
+CPU-minutes. The CI run of 44d1930 before this work printed 140.3 CPU-minutes alone on the
+machine, and that of 09a01a2 221.3.
 
-The 19 dc runs are most of it: 84.7 CPU-minutes by ngspice's own timer, 220 to 327 s a run with
+The 19 dc runs are most of it: 73.0 CPU-minutes by ngspice's own timer, 183 to 300 s a run with
 eight runs sharing 8 cores (107,000 to 153,000 Newton iterations). Each starts from the
 operating point with the integrators held at balance, settles for 64 periods (100 at a 1.08 V
-supply) and counts 208. They were 358 to 470 s a run in the CI run of 09a01a2. The cut came from
-ngspice's usual truncation tolerance (xtrtol=7 instead of 3, which the d_cosim generator would
-otherwise set to 1), a 300 ps maximum step between the clock edges and rshunt, which holds a
-resistor's internal node that went singular with the larger steps; the bit density moved by at
-most one bit against the old settings in every run compared. Besides that, loop1's sourcing
-transient takes a 0.3 ns maximum step, the startup bench ends 6 us after its ramp instead of 12,
-and the start-up and model faults each rerun one simulation on a one-point row instead of the
-locked row's every corner and temperature. doc/design_notes.rst has the runs behind each change.
-The model benches take about 7.5 CPU-minutes and the four faults of `signoff/zinchop.toml` about
-2.5.
+supply) and counts 208. The cut from 09a01a2 came from ngspice's usual truncation tolerance
+(xtrtol=7 instead of 3, which the d_cosim generator would otherwise set to 1), a 300 ps maximum
+step between the clock edges and rshunt, which holds a resistor's internal node that went
+singular with the larger steps; the bit density moved by at most one bit against the old
+settings in every run compared. Besides that, loop1's sourcing transient takes a 0.3 ns maximum
+step, the startup bench ends 6 us after its ramp instead of 12, and the start-up and model
+faults each rerun one simulation on a one-point row instead of the locked row's every corner
+and temperature. doc/design_notes.rst has the runs behind each change. Each dc post now also
+runs the block decks with the modulator's timing for its replay, and the model bench runs 8
+records of 32768 periods for its SNDR and each budget line, 43 to 48 CPU-seconds a bench.
 
 The crossings of the specification's ranges that no locked corner names (ss at 1.08 V and 85 C,
 ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives, and
