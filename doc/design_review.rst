@@ -285,7 +285,10 @@ table keeps what covers each case so far. A case marked open has no fix in this 
      - The project row sndr_mismatch (``fold.sndr_db`` at least 66 dB under the 8 fixed-seed
        samples at tt). In the model's run of these samples DAC1's area times part by -5.5 to
        +4.2 ps and the SNDR reads 67.1 to 72.0 dB. ``tests/test_loop.py`` shows a 40 ps skew
-       moving the bit density as predicted and changing sign with the directions.
+       moving the bit density as predicted and changing sign with the directions. On the tt,
+       85 C parameters of ``tests/cases/`` the model gives 71.1, 67.5, 63.0 and 57.5 dB (mean of
+       4 records) with DAC1's rise and fall areas parted by 0, 5, 10 and 20 ps, so a DAC1 that
+       parts by 10 ps fails the row.
    * - T4
      - The budget's DAC line is a placeholder, each line is read from one noise-free record, and
        no test touches ``zinchop/budget.py``.
