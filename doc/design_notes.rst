@@ -363,7 +363,9 @@ Distortion from chopping on an unsettled virtual ground
    The dc deck's xtrtol=7 stopped two of these records, so all but the first ran with 5; the
    first run repeated with 5 gave -60.6 against -60.9 dBc, so the setting does not move the
    figure. At the typical corner the circuit as it was gave -68.9 dBc with 17.3 mV at the
-   chopping edges, and at ss, 1.08 V, -40 C -59.3 dBc with 46.1 mV.
+   chopping edges, and at ss, 1.08 V, -40 C -59.3 dBc with 46.1 mV. There the choppers held
+   gave -70.6 dBc (HD3 bin -73.8 dBc), so at the cold corner too the chopping is most of the
+   excess and the pairs' compression the rest (that record stopped with xtrtol=5 and ran with 3).
 
    The cause is the charge that the flipping path's gates carry across. Every period one path's
    input chopper swaps its two gates (about 130 fF each) between vx1p and vx1n, so a charge of
