@@ -7,19 +7,19 @@ and the params bench's params-CORNER/, and may hold commit.txt, written when the
 
 import argparse
 import glob
-import textwrap
 import json
 import math
 import os
 import re
 import subprocess
 import sys
+import textwrap
 from dataclasses import replace
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from zinchop import budget, loop, spectrum  # noqa: E402
+from zinchop import budget, dc_post, loop, spectrum  # noqa: E402
 from zinchop.dc_post import read_setup  # noqa: E402
 from zinchop.measure import MeasureError, logic_levels, read_table, sample  # noqa: E402
 
@@ -124,14 +124,6 @@ def differential(table, name):
     return table[f"v(xdut.{name}p)"] - table[f"v(xdut.{name}n)"]
 
 
-def crossing_instants(time, values, level):
-    """Instants where values cross level, by linear interpolation between the points."""
-    above = values > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def sine_fit(values, tone_bin):
     """Amplitude and phase (degrees, of a sine) of the tone on tone_bin of a coherent record."""
     angle = 2 * np.pi * tone_bin * np.arange(values.size) / values.size
@@ -147,14 +139,12 @@ def waveform_figures(table, setup, edges):
     start, stop = edges[0], edges[-1]
     inside = (time >= start) & (time <= stop)
     figures = {f"{name}_peak_mv": float(np.max(np.abs(differential(table, name)[inside]))) * 1e3
-               for name in ("v1", "v2", "vx1")}
+               for name in ("v1", "v2")}
 
-    instants = np.concatenate([crossing_instants(time, table[name], setup["vdd"] / 2) for name in CHOP_PHASES])
-    instants = np.sort(instants[(instants >= start) & (instants < stop)])
-    if instants.size == 0:
-        raise MeasureError("no chopping edge in the counted window")
-    at_edges = np.interp(instants, time, differential(table, "vx1"))
-    figures["vx1_chop_rms_mv"] = float(np.sqrt(np.mean(at_edges ** 2))) * 1e3
+    instants = dc_post.chop_instants(time, [table[name] for name in CHOP_PHASES], setup["vdd"], start, stop)
+    vx1_peak, vx1_chop = dc_post.virtual_ground_excursions(time, differential(table, "vx1"), instants, start, stop)
+    figures["vx1_peak_mv"] = vx1_peak * 1e3
+    figures["vx1_chop_rms_mv"] = vx1_chop * 1e3
     figures["chop_edges"] = instants.size
 
     pins = sample(time, table["v(inp)"] - table["v(inn)"], edges[:-1])
