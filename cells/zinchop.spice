@@ -16,8 +16,9 @@ Xcmp v2p v2n d2p d2n clkc q qb vdd vss comparator
 Xdac q qb clkd d1p d1n d2p d2n dout vrefp vdd vss dac
 
 * chopping sequence
-* The bridges are the only ideal elements between blocks: the chopper drivers' flip-flops
-* retake the generator's outputs on the next rising edge, so the bridge edges do not reach the paths.
+* The bridges are the only ideal elements between blocks: the generator steps on the rising CLK
+* edge (clkg is inverted) and the chopper drivers' flip-flops retake its outputs on the falling
+* CLK edge (clkh is inverted), half a period later, so the bridge edges do not reach the paths.
 * d_cosim takes its vectors most significant bit first: {CHOP_EN, RST_N, CLK} and {C, B, A}.
 * Both bridge thresholds sit at vdd/2, because a band between them hands Icarus 1-x-0 on a
 * clock edge, which it counts as two falling edges.

@@ -44,8 +44,8 @@ Clcb chcb 0 50f
 run
 
 * one chopping edge per period
-* Edges are counted in windows that open at the falling clock edge at the pin. The flip-flops
-* move after the rising edge, so every chopping edge falls well inside its window.
+* Edges are counted in windows that open at the rising clock edge at the pin. The flip-flops
+* move after the falling edge, so every chopping edge falls well inside its window.
 linearize v(vdd) v(cha) v(chb) v(chc)
 let vth = v(vdd)[0] / 2
 let npts = length(time)
@@ -54,13 +54,13 @@ let sa = v(cha) gt vth
 let sb = v(chb) gt vth
 let sc = v(chc) gt vth
 let toggles = abs(sa[1,npts-1] - sa[0,npts-2]) + abs(sb[1,npts-1] - sb[0,npts-2]) + abs(sc[1,npts-1] - sc[0,npts-2])
-let nperiods = floor((time[npts-1] - 1n - 4.808n / 2) / 4.808n) - 1
+let nperiods = floor((time[npts-1] - 1n) / 4.808n) - 1
 let toggles_ok = length(toggles) gt 1000
 let counts = vector(nperiods) * 0 - 1
 let k = 0
 while k lt nperiods
-  let lo = ceil((1n + 4.808n / 2 + k * 4.808n - time[0]) / tstep)
-  let hi = ceil((1n + 4.808n / 2 + (k + 1) * 4.808n - time[0]) / tstep) - 1
+  let lo = ceil((1n + k * 4.808n - time[0]) / tstep)
+  let hi = ceil((1n + (k + 1) * 4.808n - time[0]) / tstep) - 1
   let counts[k] = mean(toggles[lo,hi]) * (hi - lo + 1)
   let k = k + 1
 end

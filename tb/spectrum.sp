@@ -48,6 +48,16 @@ Rreference vrefs vrefp 10
 * clock and controls through 50 Ohm with 50 ps edges
 Vclock clks 0 pulse(0 {vdd} {tclk0} 50p 50p {tper/2 - 50p} {tper})
 Rclock clks clk 50
+
+* time-step guide
+* Nothing is connected to Vguide. Its four corners each period, 0.45 to 0.75 ns after the rising
+* CLK edge, are breakpoints, where the solver restarts with short steps, and that is where the
+* comparator's latch regenerates at the slow corner. The chopping edges come at the falling edge,
+* so no other edge shortens the steps there, and without the guide every 1024-period sine record
+* at ss, 1.08 V, -40 C ended in "timestep too small" 0.6 to 0.8 ns after a rising edge.
+Vguide guide 0 pulse(0 1 {tclk0 + 0.45n} 0.1n 0.1n 0.1n {tper})
+Rguide guide 0 1k
+
 Vreset rsts 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
 Rreset rsts rst_n 50
 Vchop chops 0 {chop * vdd}
