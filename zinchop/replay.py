@@ -43,12 +43,16 @@ INPUT_POLE_POINTS = 4001
 # the block decks time the chopping and the DAC, comes 25 ps later.
 CLOCK_HALF_RISE = 25e-12
 
+# the path states are read this long before each rising edge
+STATE_GUARD = 0.1e-9
+
 
 def chop_states(table, edges, period, vdd):
     """Path states (1 = swapped) before the window and after each period's chopping edge."""
     time = table["time"]
     before = np.array([sample(time, table[name], [edges[0]])[0] > vdd / 2 for name in CHOP_PHASES], dtype=int)
-    after = np.array([sample(time, table[name], edges[:-1] + period / 2) > vdd / 2 for name in CHOP_PHASES],
+    # read just before the next rising edge: the chopping edge comes after the falling edge
+    after = np.array([sample(time, table[name], edges[1:] - STATE_GUARD) > vdd / 2 for name in CHOP_PHASES],
                      dtype=int).T
     changes = np.count_nonzero(after != np.vstack([before, after[:-1]]), axis=1)
     if np.any(changes != 1):
