@@ -5,52 +5,53 @@
 XMnck1 ckb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; The PMOS latch gates take clk itself, which saves an inverter in the loop delay.
 XMpck1 ckb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* bit latch, transparent while clk is low
+* delayed clock, which holds the latch closed after the falling edge
+* The chopping edges come one flip-flop after the falling CLK edge, and the DAC edges must
+* come clearly after them, so that the flipping gates swap a settled virtual ground and not the
+* start of the DAC step. The delay sits in the clock, which both sides share, so its mismatch
+* moves both edge directions alike; in the data path it parted DAC1's rise and fall by up to
+* 11 ps under the mismatch samples. Four inverters, the middle two long so that four make the
+* delay; ckdb is the fifth.
+XMnd1 cd1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light load on clk
+XMpd1 cd1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnd2 cd2 cd1 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, for delay
+XMpd2 cd2 cd1 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnd3 cd3 cd2 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, for delay
+XMpd3 cd3 cd2 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMnd4 ckd cd3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two series switch gates and ckdb
+XMpd4 ckd cd3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnd5 ckdb ckd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two series switch gates
+XMpd5 ckdb ckd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bit latch, transparent while clk and its delayed copy are both low
 * The latch closes on the rising edge, before the comparator outputs move, so clkd must
-* not lag clkc in the clock tree.
-* input gates, strong enough to flip the keeper pair
-XMnl1 q ckb x vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpl1 q clk x vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMnl2 qb ckb xb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpl2 qb clk xb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* not lag clkc in the clock tree. Each input switch is two devices in series, one on the
+* clock and one on the delayed clock: the clock's device closes the latch at the rising edge
+* as before, and the delayed one opens it late.
+* input gates, twice the single switch's width so that the pair still flips the keepers
+XMnl1 q ckb xn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnl1d xn1 ckdb x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpl1 q clk xp1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpl1d xp1 ckd x vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMnl2 qb ckb xn2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnl2d xn2 ckdb xb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpl2 qb clk xp2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpl2d xp2 ckd xb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMnk1 xb x vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; cross-coupled keeper, long and narrow so the input gates win
 XMpk1 xb x vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMnk2 x xb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpk2 x xb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* delay lines to the DAC predrivers, equal on x and xb
-* The chopping edges come one flip-flop after the falling CLK edge, and the DAC edges must come
-* clearly after them, so that the flipping gates swap a settled virtual ground and not the
-* start of the DAC step. The four stages put the DAC1 edge's midpoint 0.26 ns (ff, 1.32 V, 85 C)
-* to 0.47 ns (ss, 1.08 V, 85 C) behind the chopping edges, 0.32 ns at tt; the two middle stages
-* are long, so that four stages make that delay.
-XMnx1 xd1 x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum first stage, light load on the latch
-XMpx1 xd1 x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMnx2 xd2 xd1 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, for delay
-XMpx2 xd2 xd1 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnx3 xd3 xd2 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, for delay
-XMpx3 xd3 xd2 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnx4 xd xd3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short, sharp edges into the predrivers, fanout near three
-XMpx4 xd xd3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMny1 xbd1 xb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; the same line for xb
-XMpy1 xbd1 xb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMny2 xbd2 xbd1 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpy2 xbd2 xbd1 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMny3 xbd3 xbd2 vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpy3 xbd3 xbd2 vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMny4 xbd xbd3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpy4 xbd xbd3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* equal predrivers on the two delayed nodes, and DOUT's on the latch nodes, as early as before
-XMnp1p g1pb xd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; DAC1 predrivers, fanout near six into the gate drivers
-XMpp1p g1pb xd vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMnp1n g1nb xbd vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMpp1n g1nb xbd vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMnp2n g2nb xd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; DAC2 predrivers
-XMpp2n g2nb xd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMnp2p g2pb xbd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMpp2p g2pb xbd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMnpdo dob x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; DOUT predriver, and the dummy that balances it on xb
+* equal predrivers on x and xb keep the two latch nodes equally loaded
+XMnp1p g1pb x vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; DAC1 predrivers, fanout near six into the gate drivers
+XMpp1p g1pb x vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMnp1n g1nb xb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMpp1n g1nb xb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMnp2n g2nb x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; DAC2 and DOUT predrivers, and the dummy that balances DOUT on xb
+XMpp2n g2nb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMnp2p g2pb xb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpp2p g2pb xb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMnpdo dob x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMppdo dob x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMnpdm dmy xb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMppdm dmy xb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -89,8 +90,8 @@ XCr4 vrefp vss cap_cmim w=40.8u l=40.8u
 Cwckb ckb vss 2f
 Cwx x vss 2f
 Cwxb xb vss 2f
-Cwxd xd vss 2f
-Cwxbd xbd vss 2f
+Cwckd ckd vss 2f
+Cwckdb ckdb vss 2f
 Cwg1p g1p vss 10f
 Cwg1n g1n vss 10f
 Cwd1p d1p vss 10f

@@ -66,10 +66,17 @@ covers it. Where the covering part is not built yet, the table says so and the p
      - Chopping on the falling edge coincides with the DAC step, so path skew folds quantization
        noise to about -84 dBFS.
      - major
-     - Chopping flip-flops on the rising edge, generator on the falling edge.
-     - ``cells/chopdrv.spice`` and ``rtl/chopgen.sv``; the dc bench reads the chopping edges at
-       the driver outputs; the model takes each path's measured chopping instant, and the fold
-       rows and the budget's chopper-path line show the result.
+     - First the chopping flip-flops on the rising edge and the generator on the falling edge.
+       The transistor spectrum (T15) then showed that edges 2.4 ns after the DAC step swap a
+       virtual ground that has not settled. Now the flip-flops take the falling edge and the
+       generator the rising edge (both clock branches inverted), and a four-stage delay line
+       before the DAC predrivers puts the DAC1 edge's midpoint 0.26 to 0.47 ns after the
+       chopping edges, so that the swap still comes ahead of the DAC step, not on it.
+     - ``cells/clkbuf.spice``, ``cells/chopdrv.spice`` and ``cells/dac.spice``; the dc bench
+       reads the chopping edges at the driver outputs and prints vx1 at them (project row
+       vx1_chop at every corner); the model takes each path's measured chopping instant and
+       refuses a chopping edge that is not ahead of the DAC edges; the fold rows, the
+       sndr_mismatch row and the budget's chopper-path line show the result.
    * - R8
      - The 208-period truncation term is 0.017 FS at RC -21 %, and two independent windows can
        differ by more than 0.02 FS.
@@ -115,9 +122,10 @@ covers it. Where the covering part is not built yet, the table says so and the p
      - major
      - Each comparator input takes Rb from the opposite side's DAC2 node.
      - The dc bench reads the comparator summing node across every DAC change and fails the run
-       when the step has the sign of the bit just fed back. The comparison of the v2 swing with
-       the model's replay is in the dc post, which fails a run whose v2 spread differs from the
-       replay's by more than a quarter.
+       when the step has the sign of the bit just fed back. The dc post prints the v2 swing of
+       the model's replay against the transistors' as a figure; whether the replay runs the same
+       loop is judged by track_v2 (T2), because the free-running swing refused runs whose
+       forced-bit replay tracked the transistors within 1.3 to 1.9 % (doc/design_notes.rst).
    * - S2
      - The permitted input common mode of 0.225 V puts vx1 at 0.283 V, above the 0.27 V that the
        headroom rule allows, and no bench varied the input common mode.

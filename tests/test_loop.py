@@ -1,5 +1,7 @@
 import copy
 import dataclasses
+import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -239,3 +241,23 @@ def test_directions_differ_in_the_bits_alone():
         assert np.allclose(rise_matrix, fall_matrix, rtol=1e-9, atol=0)
         assert np.allclose(rise_drive[:, others], fall_drive[:, others], rtol=1e-9, atol=1e-12 * np.abs(rise_drive).max())
         assert not np.allclose(rise_drive[:, loop.Q_NEW], fall_drive[:, loop.Q_NEW], rtol=1e-6, atol=0)
+
+
+# block parameters written by a fold bench run at tt (signoff sim ... fold --corner tt), its
+# mismatch sample 5 on the circuit whose DAC latch opens on a delayed clock; the closest of its
+# OTA1 fits leaves the loop filter with a growing mode
+UNSTABLE_FIT_CASE = Path(__file__).parent / "cases" / "model_params_tt_sample_unstable_fit.json"
+
+
+def test_unstable_closest_fit_gives_way_to_the_next():
+    values = json.loads(UNSTABLE_FIT_CASE.read_text())
+    model = loop.Loop(values)
+    assert any("left the loop filter unstable" in note for note in model.notes)
+
+
+def test_unstable_fit_alone_is_refused(monkeypatch):
+    values = json.loads(UNSTABLE_FIT_CASE.read_text())
+    closest_only = loop.Loop._ota_fits
+    monkeypatch.setattr(loop.Loop, "_ota_fits", lambda self, *args: closest_only(self, *args)[:1])
+    with pytest.raises(loop.ModelError, match="mode growing"):
+        loop.Loop(values)

@@ -376,18 +376,11 @@ class Loop:
         self.swing2 = value("ota2", "swing")
         self.temperature = value("temp") + 273.15
 
-        # OTA responses
+        # OTA responses; OTA1's fits in the order of their error, the first that leaves the loop
+        # filter stable is taken when the state space is built
         self.ota = {}
-        for name, capacitor, node in (("ota1", self.c1, self.cx1),):
-            freq, gain = response(self.params.get(name, {}))
-            through, numerator, denominator, scale, error, limit = self._fit(name, freq, gain, capacitor, node)
-            a, b, c, direct = realise(numerator, denominator, scale)
-            self.ota[name] = (a, b, c, through + direct)
-            self.ota[name + "_fit_error"] = error
-            self.ota[name + "_dc_gain"] = float(numerator[0] + through)
-            self.notes.append(f"{name} fitted with {len(numerator) - 1} zeros, {len(denominator) - 1} poles and a "
-                              f"feedthrough of {through:.3f}, worst error {error * 100:.1f} % up to "
-                              f"{limit / 1e6:.0f} MHz")
+        freq, gain = response(self.params.get("ota1", {}))
+        ota1_fits = self._ota_fits("ota1", freq, gain, self.c1, self.cx1)
         # The ratio v2/v1 turns erratic where v1 of the in-situ run is small, near 1 GHz, so the
         # second integrator is fitted up to the highest of these limits that it follows.
         freq, gain = response(self.params.get("int2", {}))
@@ -448,15 +441,36 @@ class Loop:
                              f"{min(starts) * 1e9:.2f} to {max(stops) * 1e9:.2f} ns in a "
                              f"{PERIOD * 1e9:.3f} ns period")
 
-        self._state_space()
+        for rank, fit in enumerate(ota1_fits):
+            self._take_fit("ota1", fit)
+            try:
+                self._state_space()
+                break
+            except ModelError as failure:
+                if rank == len(ota1_fits) - 1:
+                    raise
+                self.notes.append(f"ota1's closest fit left the loop filter unstable ({failure}), so the "
+                                  f"next one is taken")
+        self.notes.append(self._fit_note)
         self._segments()
 
-    def _fit(self, name, freq, gain, capacitor, node):
-        """The better of two fits, judged up to NEAR_LIMIT_HZ where the loop's timing lives.
+    def _take_fit(self, name, fit):
+        through, numerator, denominator, scale, error, limit = fit
+        a, b, c, direct = realise(numerator, denominator, scale)
+        self.ota[name] = (a, b, c, through + direct)
+        self.ota[name + "_fit_error"] = error
+        self.ota[name + "_dc_gain"] = float(numerator[0] + through)
+        self._fit_note = (f"{name} fitted with {len(numerator) - 1} zeros, {len(denominator) - 1} poles and a "
+                          f"feedthrough of {through:.3f}, worst error {error * 100:.1f} % up to "
+                          f"{limit / 1e6:.0f} MHz")
+
+    def _ota_fits(self, name, freq, gain, capacitor, node):
+        """Two fits, the better first, judged up to NEAR_LIMIT_HZ where the loop's timing lives.
 
         One carries the feedthrough of the feedback capacitor and follows the response to 1 GHz.
         The other has none and follows it to NEAR_LIMIT_HZ only, for a ratio whose feedthrough
-        band holds right-half-plane poles that a stable fit cannot follow.
+        band holds right-half-plane poles that a stable fit cannot follow. A fit whose error
+        exceeds FIT_ERROR_LIMIT is left out.
         """
         candidates = []
         for through, limit in ((feedthrough(freq, gain, capacitor, node), FIT_LIMIT_HZ), (0.0, NEAR_LIMIT_HZ)):
@@ -474,10 +488,12 @@ class Loop:
             candidates.append((error, through, numerator, denominator, scale, limit))
         if not candidates:
             raise ModelError(f"{name}: no stable fit of its response")
-        error, through, numerator, denominator, scale, limit = min(candidates, key=lambda item: item[0])
-        if error > FIT_ERROR_LIMIT:
-            raise ModelError(f"{name}: its response fits only within {error * 100:.0f} %")
-        return through, numerator, denominator, scale, error, limit
+        candidates.sort(key=lambda item: item[0])
+        if candidates[0][0] > FIT_ERROR_LIMIT:
+            raise ModelError(f"{name}: its response fits only within {candidates[0][0] * 100:.0f} %")
+        return [(through, numerator, denominator, scale, error, limit)
+                for error, through, numerator, denominator, scale, limit in candidates
+                if error <= FIT_ERROR_LIMIT]
 
     def _state_space(self):
         a1, b1, c1o, d1 = self.ota["ota1"]

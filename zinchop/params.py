@@ -97,7 +97,10 @@ CAP_FREQUENCY = 1e8
 GBW_FREQUENCY = 1e7
 GAIN_TOP = 5.02e9  # Hz, the gain runs on the decade grid to 10 GHz and is kept to 5 GHz
 OP_NODES = ("v(v1p)", "v(v1n)", "v(vx1p)", "v(vx1n)", "v(v2p)", "v(v2n)")
-MODULATOR_PERIODS = 11.5
+# From the operating point several mismatch samples at tt held their first bit for ten periods
+# and toggled slowly for ten more, so the window runs long enough for several DAC edges of each
+# direction after that.
+MODULATOR_PERIODS = 31.5
 MODULATOR_COLUMNS = ("v(clk)", "v(xdut.cha)", "v(xdut.chab)", "v(xdut.chb)", "v(xdut.chbb)",
                      "v(xdut.chc)", "v(xdut.chcb)", "v(xdut.d1p)", "v(xdut.d1n)", "v(xdut.d2p)",
                      "v(xdut.d2n)")
@@ -852,7 +855,7 @@ def measure(root, env, timing=True):
         notes.append("chop and dac are not measured here")
     elif modulator_run == "modulator":
         notes.append(f"chop and dac come from {MODULATOR_PERIODS:g} periods from the operating point with "
-                     "the integrators released from balance, in which paths b and c chop once each")
+                     "the integrators released from balance, in which paths b and c chop at least twice each")
     else:
         notes.append("the modulator's operating point did not converge, so chop and dac come from a run "
                      "that started from a supply ramp")

@@ -1,4 +1,4 @@
-Zinchop model parameters: whole modulator over a dozen periods from its operating point, chopper and DAC timing
+Zinchop model parameters: whole modulator over thirty periods from its operating point, chopper and DAC timing
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include cells/bias.spice
@@ -17,8 +17,9 @@ Zinchop model parameters: whole modulator over a dozen periods from its operatin
 * From the operating point the reset is released at once and chopping is enabled from the
 * start, so the generator, which steps on the rising CLK edges, starts its first frame four
 * edges after the first clock, and the chopper flip-flops take each step at the falling edge
-* after it: path B chops in the fifth period and path C in the eleventh. With a supply ramp
-* (ramp = 1) the bias settles for 200 ns before the clock starts.
+* after it: path B chops in the fifth, eighteenth and thirty-first periods and path C in the
+* eleventh and twenty-fourth. With a supply ramp (ramp = 1) the bias settles for 200 ns before
+* the clock starts.
 .param ramp = $RAMP
 .param tper = {1/208e6}
 .param tclk0 = {ramp ? 200n : 0.5n}
