@@ -46,7 +46,9 @@ Pins
        26-period frame boundary
    * - DOUT
      - digital output
-     - bitstream, valid from the falling clock edge for a whole period
+     - bitstream, changes 0.57 ns (fast) to 1.33 ns (slow) after the falling clock edge into
+       50 fF and holds for a whole period, so it is taken on the rising edge (dc runs of the CI
+       run of e1c69c2)
 
 Operating conditions
 --------------------

@@ -49,17 +49,21 @@ Rreference vrefs vrefp 10
 Vclock clks 0 pulse(0 {vdd} {tclk0} 50p 50p {tper/2 - 50p} {tper})
 Rclock clks clk 50
 
-* time-step guide
+* time-step guide, at the low supply only
 * Nothing is connected to Vguide. Its corners, every 0.1 ns from 0.35 to 1.45 ns after each
 * rising CLK edge, are breakpoints, where the solver restarts with short steps, and that is
-* where the comparator resolves (up to 1.48 ns at the slow corner). The chopping edges come
+* where the comparator resolves at the slow corner (up to 1.48 ns). The chopping edges come
 * after the falling edge, so no other edge shortens the steps there: without the guide every
 * 1024-period sine record at ss, 1.08 V, -40 C and the dc run at ss, 1.08 V, 85 C, -0.5 FS
 * ended in "timestep too small" 0.6 to 0.8 ns after a rising edge, and with four corners up to
-* 0.75 ns, 1.0 ns after one.
+* 0.75 ns, 1.0 ns after one. At 1.2 V and 1.32 V the comparator resolves within the short
+* steps that follow the clock edge, no run stopped there without the guide, and the guide
+* would cost those runs about a fifth more time points.
+.if (vdd < 1.1)
 Vguide guide 0 pwl(0 0 0.35n 0 0.45n 1 0.55n 0 0.65n 1 0.75n 0 0.85n 1 0.95n 0 1.05n 1 1.15n 0
 + 1.25n 1 1.35n 0 1.45n 1 {tper} 0) r=0 td={tclk0}
 Rguide guide 0 1k
+.endif
 
 Vreset rsts 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
 Rreset rsts rst_n 50

@@ -8,7 +8,10 @@
 * chopping generator, compiled by make build
 .model chopgen d_cosim(simulation="ivlng" sim_args=["$ROOT/build/chopgen/chopgen.vvp"] delay=20p)
 
-.option method=gear reltol=1e-4
+* rshunt puts 1 TOhm from every node to ground, as in the dc deck: in the CI run of e1c69c2 the
+* run at ss, 1.08 V, -40 C with the 10 us ramp stopped with "timestep too small" at 6.2 us,
+* 0.67 V into the ramp, and with rshunt the same run goes through.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * Same default as the dc bench; the crossings set it from the command line.
 .param vicm = {vdd < 1.1 ? 0.225 : 0.175}
