@@ -64,7 +64,7 @@ Performance
 
 The table gives the worst figure of each row at each corner, over the row's supplies,
 temperatures, inputs and mismatch samples, from ``.ci/run`` on a clean clone of commit
-c005664 (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
+1d1d8ce (``signoff run`` of ``signoff/zinchop.toml`` and ``signoff/int1.toml``). It was made
 by ``tools/spec_table.py`` from that run's ``spec/values.csv``. A transistor figure comes from
 ngspice 45 on the whole circuit with the first integrator as Magic's capacitance-only
 extraction and every other block as its schematic; loop2 has OTA1 as behavioural sources.
@@ -83,25 +83,25 @@ run simulated at that corner.
      - from
    * - density_tt
      - at most 0.03 FS
-     - 0.003453
+     - 0.006163
      - 
      - 
      - transistors, first integrator extracted
    * - density
      - at most 0.03 FS
-     - 0.003453
-     - 0.003966
+     - 0.006163
+     - 0.003968
      - 0.009615
      - transistors, first integrator extracted
    * - density_mismatch
      - at most 0.03 FS
-     - 0.01311
+     - 0.01315
      - 
      - 
      - transistors, first integrator extracted
    * - power
      - at most 5 mW
-     - 2.978
+     - 2.965
      - 
      - 
      - transistors, first integrator extracted
@@ -121,7 +121,7 @@ run simulated at that corner.
      - at least 55 deg
      - 69.5
      - 72
-     - 66.98
+     - 66.95
      - transistors, schematic, OTA1 as behavioural sources
    * - pm_cm2
      - at least 45 deg
@@ -143,25 +143,25 @@ run simulated at that corner.
      - transistors, first integrator extracted, static .noise estimate
    * - sndr
      - at least 66 dB
-     - 71.23
-     - 68.9
-     - 71.61
+     - 71.34
+     - 69.77
+     - 70.24
      - model, on block decks with the first integrator extracted
    * - sndr_stretch (stretch)
      - at least 72 dB
-     - 71.23
-     - 68.9
-     - 71.61
+     - 71.34
+     - 69.77
+     - 70.24
      - model, on block decks with the first integrator extracted
    * - fold
      - at most -80 dBFS
-     - -93.43
+     - -93.9
      - 
      - 
      - model, on block decks with the first integrator extracted
    * - fold_stretch (stretch)
      - at most -90 dBFS
-     - -93.43
+     - -93.9
      - 
      - 
      - model, on block decks with the first integrator extracted
@@ -169,7 +169,7 @@ run simulated at that corner.
      - at most 0.02 FS
      - 0.009615
      - 0
-     - 0
+     - 0.009615
      - model replay against the transistors, first integrator extracted
    * - gen_bench
      - at most 0 count
@@ -204,30 +204,30 @@ run simulated at that corner.
    * - density_slow_hot
      - at most 0.03 FS
      - 
-     - 0.004043
+     - 0.004042
      - 
      - transistors, first integrator extracted
    * - vx1_peak
      - at most 21 mV
-     - 69.37
-     - 80.29
-     - 65.16
+     - 69.28
+     - 82.2
+     - 64.58
      - transistors, first integrator extracted
    * - vx1_chop
      - at most 21 mV
-     - 19.78
-     - 55
-     - 7.018
+     - 7.33
+     - 15.36
+     - 8.495
      - transistors, first integrator extracted
    * - track_v2
      - at most 0.1
-     - 0.04864
-     - 0.1826
-     - 0.02307
+     - 0.03291
+     - 0.2541
+     - 0.01331
      - model replay against the transistors, first integrator extracted
    * - sndr_mismatch
      - at least 66 dB
-     - 67.09
+     - 69.77
      - 
      - 
      - model, on block decks with the first integrator extracted
@@ -240,7 +240,7 @@ run simulated at that corner.
    * - sndr_slow_hot
      - at least 66 dB
      - 
-     - 68.9
+     - 69.77
      - 
      - model, on block decks with the first integrator extracted
 
@@ -280,7 +280,7 @@ and clipping. Every line and the SNDR are measured over the same 8 records, whic
 noise seed and tone start phase. A source scaled up tenfold in amplitude is measured over the
 floor and scaled back by 20 dB, which holds while the loop is linear in it, and a line that
 stays within the floor's own scatter (two standard errors over the 8 records) prints no figure,
-only a note saying so. The lines come from the model bench of the CI run of commit c005664.
+only a note saying so. The lines come from the model bench of the CI run of commit 1d1d8ce.
 
 .. list-table::
    :header-rows: 1
@@ -293,108 +293,110 @@ only a note saying so. The lines come from the model bench of the CI run of comm
      - fast, -40 C
      - fast, 85 C
    * - quantization
-     - -80.5
-     - -79.4
-     - -77.1
-     - -76.8
-     - -78.8
-     - -78.9
+     - -79.7
+     - -79.8
+     - -78.3
+     - -77.5
+     - -77.2
+     - -77.9
    * - ota thermal
-     - -89.5
-     - -87.8
-     - -88.7
-     - -86.7
-     - -90.4
-     - -88.7
+     - -90.1
+     - -88.0
+     - -88.9
+     - -87.0
+     - -90.6
+     - -88.9
    * - resistor thermal
      - -87.9
-     - -85.9
-     - -87.2
+     - -85.8
+     - -87.3
      - -85.3
-     - -88.4
-     - -86.4
+     - -88.3
+     - -86.3
    * - residual flicker
      - -88.8
      - -86.7
-     - -88.2
-     - -85.9
-     - -89.3
-     - -87.3
+     - -88.1
+     - -86.0
+     - -89.4
+     - -87.2
    * - dac mismatch
-     - -97.6
-     - -91.5
-     - -85.4
-     - -85.0
-     - -93.2
-     - below the floor
+     - -100.6
+     - -93.0
+     - -88.0
+     - -84.1
+     - -95.5
+     - -104.3
    * - chopper path mismatch
-     - -96.1
-     - -98.6
-     - -90.3
-     - -92.2
-     - -104.1
-     - -105.6
+     - -104.5
+     - -104.2
+     - -101.2
+     - -102.8
+     - -102.8
+     - -101.6
    * - power sum of the lines
-     - -78.7
-     - -77.3
-     - -75.5
-     - -74.9
+     - -78.3
      - -77.6
-     - -77.4
+     - -76.7
+     - -75.4
+     - -76.4
+     - -76.6
    * - in-band error simulated with every source on
-     - -78.5
-     - -77.3
-     - -75.6
-     - -74.9
-     - -77.9
-     - -77.7
+     - -78.7
+     - -77.4
+     - -77.2
+     - -75.8
+     - -76.4
+     - -76.3
    * - sum minus simulated (dB)
-     - -0.3
-     - 0.0
-     - 0.1
-     - 0.0
-     - 0.2
      - 0.3
+     - -0.2
+     - 0.5
+     - 0.4
+     - -0.0
+     - -0.3
    * - SNDR, mean of 8 records (dB)
-     - 72.4
-     - 71.2
-     - 69.6
-     - 68.9
-     - 71.8
-     - 71.6
-   * - SNDR, worst record (dB)
+     - 72.6
      - 71.3
-     - 70.3
-     - 68.8
-     - 68.5
+     - 71.2
+     - 69.8
      - 70.4
-     - 70.7
+     - 70.2
+   * - SNDR, worst record (dB)
+     - 71.7
+     - 70.8
+     - 70.6
+     - 69.1
+     - 69.3
+     - 69.3
    * - SNDR spread, sigma (dB)
-     - 0.63
-     - 0.50
-     - 0.44
-     - 0.37
-     - 0.86
-     - 0.52
+     - 0.68
+     - 0.26
+     - 0.51
+     - 0.40
+     - 0.79
+     - 0.46
    * - CPU time of the bench (s)
-     - 69.2
-     - 66.8
-     - 67.9
-     - 64.8
-     - 66.1
-     - 51.0
+     - 64.0
+     - 62.7
+     - 65.8
+     - 66.0
+     - 61.6
+     - 63.6
 
 The DAC line is each DAC's difference between its rising and its falling edge, which the block
 deck times per direction. At the corners the two directions differ by about a picosecond, close
 to what the deck can resolve, so part of that line may be the simulator's timing. Under the
-fold bench's 8 mismatch samples at tt they part by up to 5.5 ps on DAC1, and the SNDR with each
-sample's mismatch is held to 66 dB by the project row sndr_mismatch.
+fold bench's 8 mismatch samples at tt they part by up to 3.9 ps on DAC1 and 11.2 ps on DAC2,
+and the SNDR with each sample's mismatch (69.8 to 72.6 dB) is held to 66 dB by the project row
+sndr_mismatch.
 
 Quantization sets the floor everywhere, and the corner (RC spread and OTA bandwidth) moves it by
-about 4 dB. Thermal noise of the OTAs, of the input and DAC resistors and the residual 1/f noise
-of the unchopped load devices each sit 7 to 11 dB below it. At the worst corner (slow, 85 C)
-the lines add up to -74.9 dBFS, the same as the simulated in-band error. The model has a linear
-OTA1, so none of this holds the distortion that the transistors show (What stays open).
+about 3 dB. Thermal noise of the OTAs, of the input and DAC resistors and the residual 1/f noise
+of the unchopped load devices each sit 7 to 13 dB below it, and DAC1's edge asymmetry at the
+slow corner comes within 6.6 to 10.3 dB of it. At the worst corner (slow, 85 C) the lines add up to
+-75.4 dBFS against a simulated in-band error of -75.8 dBFS. The model has a linear OTA1, so none
+of this holds the distortion that the transistors show at the cold corner (What stays open).
 
 Curves
 ------
@@ -426,8 +428,8 @@ The whole modulator in transistors against the model (grey, mean of 8 tone phase
 with a -6 dBFS tone at 152 kHz, 4096 periods, from ``make spectrum`` (doc/transistor_spectrum.rst).
 These records are of a trial circuit whose chopping edges came about 1 ns before the DAC edges,
 not of this release's: 70.7 dB of SQNR plus distortion at tt and 65.0 dB at ss, 1.08 V, 85 C,
-below the model's lowest phase by 1.3 and 4.4 dB. The circuit of this release gave 67.8 and
-61.0 dB in the design review's records (What stays open, below).
+below the model's lowest phase by 1.3 and 4.4 dB. The 4096-period records of this release's
+circuit have not been run; its 1024-period records are in What stays open, below.
 
 .. image:: int1_layout.png
 
@@ -453,16 +455,16 @@ Planted faults
      - caught by the gen_bench row: 3520 failures
    * - r2_narrow
      - R2 of the second integrator drawn at w = 0.5 um instead of 1 um
-     - caught by the project row sndr_slow_hot: 62.68 dB
+     - caught by the project row sndr_slow_hot: 64.27 dB
    * - miller_ota2
      - both Miller capacitors of OTA2 typed ten times too large
-     - caught by the project row sndr_slow_hot, by a small margin: 65.92 dB (mean of 8 records,
-       worst 65.01 dB, sigma 0.82 dB)
+     - caught by the project row sndr_slow_hot, by a small margin: 65.88 dB (mean of 8 records,
+       worst 65.11 dB, sigma 0.82 dB)
 
 The start-up fault and both model faults are judged on one-point rows of the project's own
 configuration (startup at ss, 1.08 V, -40 C with the 0.1 us ramp, sndr at ss, 1.08 V, 85 C),
-each one run of a locked row. The figures are from the CI run of commit c005664. The Miller
-fault moves the mean SNDR by 3.0 dB, from 68.90 dB, and it is caught only because the mean over 8
+each one run of a locked row. The figures are from the CI run of commit 1d1d8ce. The Miller
+fault moves the mean SNDR by 3.9 dB, from 69.77 dB, and it is caught only because the mean over 8
 records no longer sits on one record's luck; OTA2 still never slews with it.
 
 What stays open
@@ -470,24 +472,29 @@ What stays open
 
 Every item below is listed in ``signoff/pending`` with its figures.
 
-- The whole modulator in transistors falls short of the model. A design-review run with a
-  -6 dBFS sine on bin 4 of 4096 counted periods gave 67.8 dB of SQNR plus distortion at tt and
-  61.0 dB at ss, 1.08 V, 85 C with wcs passives, against a noise-free model spread of 69.5 to
-  78.1 dB and 68.8 to 75.7 dB over 8 tone phases, so the slow-hot SNDR on the circuit would be
-  near 61 dB against the specification's 66 dB. The cause is the chopping: every chopping edge
-  swaps one path's input gates between vx1p and vx1n while the virtual ground still holds the
-  tail of the last DAC1 step, which depends on the bits before. With the choppers held the
-  in-band error of a short record at ss, 85 C is 14.8 dB lower. Neither repair tried (later
-  chopping edges, a faster OTA1 second stage) holds at every corner within CI's budget, and
-  at ss, 1.08 V, -40 C the input pairs' compression adds to it (doc/design_notes.rst).
-- The first virtual ground reaches 64 to 80 mV at each DAC1 edge and holds up to 39 mV at the
-  chopping edges, against 21 mV, where a path's pair at ss, 1.08 V, -40 C falls 1 % below its
-  small-signal slope (rows vx1_peak and vx1_chop).
-- At ss, 1.08 V, -40 C the model's replay of v2 misses the transistors' (track_v2 0.109
-  against 0.1), because the model's OTA1 is linear and the input pairs compress there.
-- A dc run still takes up to 5 CPU-minutes (183 to 300 s with eight runs sharing 8 cores in
-  the CI run of ef2f08a). The whole CI run took 125.9 CPU-minutes in about 22 minutes on 8
-  cores.
+- The whole modulator in transistors does not yet bear the model out at every corner. A
+  design-review run with a -6 dBFS sine on bin 4 of 4096 counted periods gave 67.8 dB of SQNR
+  plus distortion at tt and 61.0 dB at ss, 1.08 V, 85 C on the circuit before, where every
+  chopping edge swapped one path's input gates between vx1p and vx1n while the virtual ground
+  still held the tail of the last DAC1 step. The chopping edges now come from the falling clock
+  edge, just ahead of the DAC edges, which the DAC latch's delayed clock holds 0.28 to 0.65 ns
+  later. In 1024-period records (tone on bin 2, Hann window, the in-band bins above the tone)
+  the in-band error went from -68.9 to -70.5 dBc at tt and from -60.6 to -69.1 dBc at ss,
+  1.08 V, 85 C, at the low edge of the noise-free model's 16 tone phases (worst -70.2 and
+  -69.3 dBc), and reads -72.5 dBc at ff, 1.32 V, 85 C. At ss, 1.08 V,
+  -40 C a record reads -54.9 dBc against a model mean of -73.2 dBc, and -75.7 dBc with the
+  choppers held: there the chopping still costs about 20 dB with only 14.5 mV on vx1 at its
+  edges, and the cause is not found. The 4096-period records of
+  ``make spectrum`` have not been run on this circuit (doc/design_notes.rst, Transistor
+  spectrum).
+- The first virtual ground reaches 59 to 82 mV at each DAC1 edge, against 21 mV, where a
+  path's pair at ss, 1.08 V, -40 C falls 1 % below its small-signal slope (row vx1_peak). At
+  the chopping edges it now holds 6.5 to 15.4 mV, and the row vx1_chop passes at every corner.
+- At ss, 1.08 V, -40 C the model's replay of v2 misses the transistors' (track_v2 0.210 to
+  0.254 against 0.1), because the model's OTA1 is linear and the input pairs compress there.
+- A dc run still takes about 5 CPU-minutes and more (165 to 404 s with eight runs sharing 8
+  cores in the CI run of 1d1d8ce). The whole CI run took 143.1 CPU-minutes in about 25 minutes
+  on 8 cores.
 - Three benches and the model's block decks still hold a neighbouring block with ideal
   elements: loop2 drives v1 from behavioural sources for OTA1, loop1, noise1 and int1_op hold
   the second integrator's virtual ground with an ideal source, and the model's integrator deck
@@ -495,9 +502,10 @@ Every item below is listed in ``signoff/pending`` with its figures.
 - OTA1 misses the plan's block budgets of 60 dB DC gain and 300 MHz loaded GBW at some
   corners, and three devices of its bias and CMFB path sit inside triode at ff, 1.32 V, 85 C;
   no row uses them and every row holds.
-- In the last crossings run of ``make crossed`` the dc post refused 3 of 27 dc runs: one for a
-  supply drift of -1.04 % (ff, 1.32 V, 85 C at 0.125 V input common mode) and two whose model
-  replay swung v2 by 1.47 and 2.13 times the transistors' swing (ff, 1.08 V, 85 C and ss with
-  bcs passives).
-- The stretch rows: SNDR reaches 68.9 dB at its worst corner against the stretch goal
+- In the last crossings run of ``make crossed``, on the circuit before the chopping moved, the
+  dc post refused 3 of 27 dc runs: one for a supply drift of -1.04 % (ff, 1.32 V, 85 C at
+  0.125 V input common mode) and two whose model replay swung v2 by 1.47 and 2.13 times the
+  transistors' swing (ff, 1.08 V, 85 C and ss with bcs passives), a check that the dc post no
+  longer makes. The crossings have not been run on this circuit.
+- The stretch rows: SNDR reaches 69.8 dB at its worst corner against the stretch goal
   of 72 dB.

@@ -462,9 +462,10 @@ Chopping edges just ahead of the DAC edges
    - So the delay moved into the latch's clock, which both sides share: each input switch of
      the DAC latch is two devices in series, one on the clock as before, which closes the latch
      at the rising edge, and one on a copy of the clock delayed by four inverters, which opens
-     it late. The block decks put the DAC1 edge's midpoint 0.31 ns (fast), 0.42 ns (tt) and
-     0.65 ns (slow, -40 C) after the chopping edges, and under the 8 samples DAC1's directions
-     part by at most 4.7 ps. That is the circuit of this release.
+     it late. In the CI run of 1d1d8ce the block decks put the DAC1 edge's midpoint 0.28 ns
+     (fast, -40 C) to 0.65 ns (slow, 85 C) after the chopping edges, 0.41 to 0.43 ns at tt, and
+     under the 8 samples DAC1's directions part by at most 3.9 ps. That is the circuit of this
+     release.
 
    .. list-table::
       :header-rows: 1
@@ -490,8 +491,9 @@ Chopping edges just ahead of the DAC edges
         - 8.1
         - -74.4, -69.8
 
-   The model column is the noise-free model on the same records at 16 tone phases, on the block
-   parameters of the CI run of ef2f08a (tt at 27 C from the parameters of make spectrum), whose
+   In the table above the model column is the noise-free model on the same records at 16 tone
+   phases, on the block parameters of the CI run of ef2f08a (tt at 27 C from the parameters of
+   make spectrum), whose
    chopping came 0.8 ns after the rising edge; moving the model's chopping instants to 2.95 ns
    moved its mean SNDR at ss, 85 C from 68.90 to 68.93 dB, so the column stands for this circuit
    too. The same records of the circuit before gave -68.9 dBc at tt and -60.6 dBc at ss, 85 C.
@@ -500,10 +502,81 @@ Chopping edges just ahead of the DAC edges
    68.90 dB); on the block parameters of the clock-delayed latch the model bench at the slow
    corner reads 69.77 dB at 85 C and 70.63 dB at -40 C (69.40 and 68.40 dB before).
 
-   In the dc runs at ss, 1.08 V, -40 C vx1 at the chopping edges now reads 11.2 to 13.1 mV
-   (39.1 to 55.0 mV before), below the 21 mV of the vx1_chop row. The peak after each DAC1 edge
-   is unchanged (77 to 83 mV there), and so is the pairs' compression at it, which the model
-   does not carry: track_v2 there reads 0.169 to 0.207 (0.109 to 0.183 before).
+   The same records of the circuit of this release (the clock-delayed DAC latch, commit
+   1d1d8ce, cells from its CI run), beside the model on that run's block parameters:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - record of the circuit of this release
+        - in-band error (dBc)
+        - bin of HD3 (dBc)
+        - vx1 rms at the chopping edges (mV)
+        - model, 16 tone phases, mean and worst (dBc)
+      * - tt, 1.2 V, 27 C
+        - -70.5
+        - -74.1
+        - 6.8
+        - -74.1, -70.2 (tt, 85 C parameters)
+      * - ss, 1.08 V, 85 C
+        - -69.1
+        - -72.2
+        - 8.8
+        - -73.5, -69.3
+      * - ff, 1.32 V, 85 C
+        - -72.5
+        - -75.5
+        - 8.1
+        - -73.3, -65.6
+
+   So at tt and at ss, 85 C a single record of the transistors sits at the low edge of the
+   model's 16 phases (0.3 dB inside and 0.2 dB outside), and at ff inside them; the circuit
+   before gave -68.9 and -60.6 dBc there. One record per corner cannot say more than that.
+
+   In the dc runs of the CI run of 1d1d8ce vx1 at the chopping edges reads 6.5 to 7.3 mV at tt,
+   7.5 to 8.5 mV at fast and 12.9 to 15.4 mV at ss, 1.08 V, -40 C (39.1 to 55.0 mV there
+   before), below the 21 mV of the vx1_chop row at every corner. The peak after each DAC1 edge
+   is unchanged (76 to 82 mV at ss, -40 C), and so is the pairs' compression at it, which the
+   model does not carry: track_v2 there reads 0.210 to 0.254 (0.109 to 0.183 before), and 0.009
+   to 0.033 at tt and fast.
+
+   The cold corner is not mended. A 1024-period record of the circuit with the delay line in the
+   data path at ss, 1.08 V, -40 C (with the time-step guide of the next entry) gave -56.5 dBc,
+   the bin of HD3 at -59.2 dBc, with only 12.5 mV at the chopping edges. On the circuit of this
+   release the same record gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - record at ss, 1.08 V, -40 C
+        - in-band error (dBc)
+        - bin of HD3 (dBc)
+        - vx1 rms at the chopping edges (mV)
+      * - chopping, xtrtol=5 (the spectrum deck's)
+        - -54.9
+        - -56.6
+        - 14.5
+      * - chopping, xtrtol=3
+        - -55.5
+        - -57.3
+        - 14.4
+      * - CHOP_EN held low, xtrtol=3
+        - -75.7
+        - -82.8
+        - no edges
+      * - CHOP_EN held low, xtrtol=5
+        - -68.6
+        - -70.4
+        - no edges
+
+   The model on the same run's block parameters reads -73.2 dBc mean, -67.7 dBc worst over 16
+   tone phases. So at the cold corner the chopping still costs about 20 dB, and not through the
+   solver's tolerance (the chopped records agree within 0.6 dB at xtrtol 3 and 5), nor through
+   an unsettled virtual ground (14.5 mV at the edges, against 28 mV at ss, 85 C on the circuit
+   before, which then cost 15 dB). Its cause is not found. Two suspects are left: the input
+   chopper switches, whose overdrive is smallest at ss, 1.08 V, -40 C, so that the gates
+   settle slowest after each swap, and the paths' unequal coupling of their phase lines to vx1p
+   and vx1n in the drawn block (finding T11 of the review).
 
 Timestep too small where the comparator resolves
    With the chopping edges moved away from the rising edge, every 1024-period sine record at
@@ -519,9 +592,19 @@ Timestep too small where the comparator resolves
    after an edge, and so did the dc run at ss, 85 C, -0.5 FS. In a 200 ns repeat of that dc run
    the whole guide ran through, and so did xtrtol=5, a 50 ps maximum step and reltol=1e-4; the
    guide took the fewest Newton iterations of those (20,646 against 21,024 to 38,482). Over the
-   whole dc runs at the slow corner the circuit of this release with the guide takes 156,000 to
-   176,000 Newton iterations against 133,000 to 153,000 for the circuit before (CI run of
-   ef2f08a), 15 to 18 % more.
+   whole dc runs at the slow corner the circuit with the data-path delay line and the guide took
+   156,000 to 176,000 Newton iterations against 133,000 to 153,000 for the circuit before (CI
+   run of ef2f08a), 15 to 18 % more. In the CI run of e1c69c2, with the guide at every corner,
+   the 19 dc runs took 105.7 CPU-minutes by ngspice's timer against 73.0 before, and the whole
+   run 172.0 CPU-minutes, over the 150 that CI may take. The runs at 1.2 V and 1.32 V had never
+   stopped without the guide (every 1024-period record at tt and ff, and the dc runs at fast
+   with a four-corner guide), so the guide now sits only in the runs below 1.1 V, behind an
+   ``.if`` on vdd; in a 200 ns repeat it is absent from the tt dc run and present in the slow
+   one (6,117 time points, as before). In the same CI run the start-up run at ss, -40 C with the
+   10 us ramp stopped with "timestep too small" 0.67 V into the ramp; with rshunt=1e12, as the
+   dc deck has, it runs through. With the whole guide every 1024-period record at ss, 1.08 V,
+   -40 C of the circuit of this release ran to its end, chopped and held, with xtrtol=5 and 3,
+   and so did the dc runs of the CI run of 1d1d8ce.
 
 Sine records stopped with the dc deck's xtrtol
    With xtrtol=7 a 1024-period sine record ended in "timestep too small" at tt after 600 ns,

@@ -261,14 +261,17 @@ table keeps what covers each case so far. A case marked open has no fix in this 
        pair steers 68 % of its tail, 11 to 14 % below its small-signal slope. OTA1's loaded GBW
        is 138 MHz there on the extracted block, against 300 MHz.
      - major
-     - Open. The distortion it leads to comes mostly from the chopping edges (T15). The peak is
-       the DAC's full-scale step into the second stage's output impedance, which neither a
-       0.7 ns RC edge on DAC1 nor a second stage 1.5 or 2 times wider brings near 21 mV
+     - Partly. The chopping edges now come where vx1 has settled, just ahead of the DAC edges
+       (T15), so the swapped gates no longer carry the step's tail. The peak itself is the DAC's
+       full-scale step into the second stage's output impedance, which neither a 0.7 ns RC edge
+       on DAC1 nor a second stage 1.5 or 2 times wider brings near 21 mV, and it is open
        (doc/design_notes.rst).
      - The dc post prints ``vx1_peak_mv`` and ``vx1_chop_mv``, held by the project rows vx1_peak
        and vx1_chop at 21 mV at every corner, the level at which a path's pair at ss, 1.08 V,
        -40 C falls 1 % below its small-signal slope (tb/steering.sp: 21.6 mV, and 10.3 % at
-       70 mV). Both miss and are listed in ``signoff/pending``.
+       70 mV). In the CI run of 1d1d8ce vx1_chop reads 6.5 to 15.4 mV and passes at every
+       corner (39.1 to 55.0 mV at ss, -40 C before); vx1_peak reads 59 to 82 mV and is listed in
+       ``signoff/pending``.
    * - T2
      - With a DC input the agree row cannot fail, because charge balance fixes the bit density
        and the replay takes the DAC levels and timing from the run it is judged against.
@@ -279,7 +282,11 @@ table keeps what covers each case so far. A case marked open has no fix in this 
        rebuilt from 3 recorded periods, against the transistors'.
      - The project row track_v2 (at most 0.1) on every dc run. On the dc runs of the review's
        circuit the model read 0.013 to 0.049 at tt and fast and 0.109 at ss, 1.08 V, -40 C, and
-       the broken model (no Rg, second integrator at 0.8) 0.143 to 0.231.
+       the broken model (no Rg, second integrator at 0.8) 0.143 to 0.231. In the CI run of
+       1d1d8ce the model reads 0.009 to 0.033 at tt and fast and 0.210 to 0.254 at ss, 1.08 V,
+       -40 C, where the pairs compress (listed in ``signoff/pending``). The v2 swing of the
+       free-running replay is printed, no longer judged: at ff, 1.32 V, -0.5 FS it read 1.37
+       in a run that track_v2 followed at 0.013.
        ``tests/test_replay.py`` replays a recorded tt window (tests/cases/) through both: 0.034
        against 0.213. Rg alone moves the figure only from 0.034 to 0.038, so the resonator is
        held by the notch test of T12.
@@ -291,10 +298,13 @@ table keeps what covers each case so far. A case marked open has no fix in this 
        step's area time), at the corner and under each mismatch sample, and the loop moves each
        DAC on the edge of the direction it takes.
      - The project row sndr_mismatch (``fold.sndr_db`` at least 66 dB under the 8 fixed-seed
-       samples at tt). In the model's run of these samples DAC1's area times part by -5.5 to
-       +4.2 ps and the SNDR reads 67.1 to 72.0 dB. ``tests/test_loop.py`` shows a 40 ps skew
-       moving the bit density as predicted and changing sign with the directions. On the tt,
-       85 C parameters of ``tests/cases/`` the model gives 71.1, 67.5, 63.0 and 57.5 dB (mean of
+       samples at tt). In the CI run of 1d1d8ce DAC1's area times part by -3.9 to +1.6 ps under
+       these samples and the SNDR reads 69.8 to 72.6 dB (-5.5 to +4.2 ps and 67.1 to 72.0 dB
+       before the chopping moved). A delay line of small inverters in DAC1's data path, tried
+       for the chopping repair, parted them by up to 10.8 ps and took the row to 63.3 dB, so the
+       delay went into the DAC latch's shared clock instead. ``tests/test_loop.py`` shows a
+       40 ps skew moving the bit density as predicted and changing sign with the directions. On
+       the tt, 85 C parameters of ``tests/cases/`` the model gives 71.1, 67.5, 63.0 and 57.5 dB (mean of
        4 records) with DAC1's rise and fall areas parted by 0, 5, 10 and 20 ps, so a DAC1 that
        parts by 10 ps fails the row.
    * - T4
@@ -381,11 +391,21 @@ table keeps what covers each case so far. A case marked open has no fix in this 
        ss, 1.08 V, 85 C with wcs passives, against a noise-free model spread of 69.5 to 78.1 dB
        and 68.8 to 75.7 dB.
      - blocker
-     - The mechanism is found: each chopping edge swaps one path's gates between vx1p and vx1n
-       2.4 ns after the DAC1 edge, while vx1 still holds what depends on the bits before (28 mV
-       rms at ss, 85 C). With the choppers held a 1024-period record at ss, 85 C has its in-band
-       error 14.8 dB lower. Chopping edges 1.4 ns later recover that at ss, 85 C but not at
-       ss, -40 C, and cost the dc deck 35 % more time points, so they are not in this release.
-     - doc/design_notes.rst (Transistor spectrum) has every diagnostic run. ``make spectrum``
-       (outside CI) runs the 4096-period records and writes doc/transistor_spectrum.rst. Listed
-       in ``signoff/pending`` as transistor_sndr.
+     - The mechanism was found: each chopping edge swapped one path's gates between vx1p and
+       vx1n 2.4 ns after the DAC1 edge, while vx1 still held what depends on the bits before
+       (28 mV rms at ss, 85 C); with the choppers held a 1024-period record at ss, 85 C had its
+       in-band error 14.8 dB lower. The chopping edges now come from the falling clock edge, just
+       ahead of the DAC edges, which the DAC latch's delayed clock holds 0.28 to 0.65 ns later
+       (R7), so the gates swap a settled virtual ground (6.5 to 15.4 mV). In 1024-period records
+       the in-band error went from -68.9 to -70.5 dBc at tt and from -60.6 to -69.1 dBc at ss,
+       1.08 V, 85 C, at the low edge of the model's 16 tone phases (worst -70.2 and -69.3 dBc),
+       and reads -72.5 dBc at ff, 1.32 V, 85 C. The cold corner is open: at ss, 1.08 V, -40 C
+       a record reads -54.9 dBc with 14.5 mV at the chopping edges, against a model mean of
+       -73.2 dBc, and -75.7 dBc with the choppers held; with xtrtol=3 it reads -55.5 dBc, so
+       the excess comes with the chopping but not from vx1 at its edges, and its cause is not
+       found.
+     - doc/design_notes.rst (Transistor spectrum) has every diagnostic run, and the project row
+       vx1_chop holds vx1 at the chopping edges at every corner (met in the CI run of 1d1d8ce,
+       missed at 39 to 55 mV by the circuit before). ``make spectrum`` (outside CI) has not
+       been run on this circuit, so doc/transistor_spectrum.rst still shows the
+       delayed-chopping trial. Listed in ``signoff/pending`` as transistor_sndr.
