@@ -494,7 +494,8 @@ Every item below is listed in ``signoff/pending`` with its figures.
   0.254 against 0.1), because the model's OTA1 is linear and the input pairs compress there.
 - A dc run still takes about 5 CPU-minutes and more (165 to 404 s with eight runs sharing 8
   cores in the CI run of 1d1d8ce). The whole CI run took 143.1 CPU-minutes in about 25 minutes
-  on 8 cores.
+  on 8 cores, and the same work printed 168.7 CPU-minutes on a slower host (CI run of
+  dfab183), over the 150 that CI may take.
 - Three benches and the model's block decks still hold a neighbouring block with ideal
   elements: loop2 drives v1 from behavioural sources for OTA1, loop1, noise1 and int1_op hold
   the second integrator's virtual ground with an ideal source, and the model's integrator deck

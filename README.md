@@ -168,7 +168,11 @@ OpenSTA at the slow and the fast Liberty corner, each alone with a 5 % derate (t
 
 `.ci/run` on a clean clone of commit 1d1d8ce beside the project, alone on the machine with an
 empty HOME, took 143.1 CPU-minutes (141.5 user and 1.7 system) in about 25 minutes on 8 cores.
-On a 2-core machine that is at least 72 minutes of CI's 120. The CI run of e1c69c2, with the
+On a 2-core machine that is at least 72 minutes of CI's 120. The CI run of dfab183, which
+changed only documents and `signoff/pending` text, printed 168.7 CPU-minutes, with the same
+Newton iteration count in every dc run: the host ran slower (the dc runs took 102.4 CPU-minutes
+against 89.7, the model benches 80 to 93 s against 62 to 66 s), so on a slow host CI now goes
+past its 150 CPU-minutes, and `signoff/pending` lists it (dc_cpu_time). The CI run of e1c69c2, with the
 time-step guide in every dc run and two transistor runs sharing the machine at the lowest
 priority, took 172.0 CPU-minutes, which is why the guide now sits only in the runs below
 1.1 V. The CI run of ef2f08a, before the chopping edges moved, took 125.9 CPU-minutes, that of
