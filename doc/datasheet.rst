@@ -36,7 +36,8 @@ Pins
      - 0.8 Vppd differential full scale, common mode 0.175 V +- 0.05 V
    * - CLK
      - digital input
-     - 208 MHz, 50 % duty
+     - 208 MHz, 50 % duty, jitter at most 0.5 ps rms. Every SNDR figure is from runs with a
+       clock without jitter.
    * - RST_N
      - digital input
      - low clears the chopping generator, asserted asynchronously, released through two flops
